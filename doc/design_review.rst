@@ -1,0 +1,77 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was built, and again after a second reading of the plan and
+the specification. Each finding below was worked from a concrete case. The table keeps the case, how
+serious it was, what we changed, and the bench, row or recorded run that covers it. A finding whose
+fix is not yet shown in simulation says so.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 26 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Inverter pair gm at slow
+     - ss, -20 C, 1.106 V at the ring leaves about 0.17 V of drive at balance, so a DC-coupled pair
+       gives 1.1 mS against the 4.4 mS needed at code 0.
+     - blocker
+     - NMOS gates AC-coupled through cap_cmim and biased from the replica in rtwo_bias. PMOS gates
+       stay DC-coupled and set the line common mode.
+     - ``amp`` bench (``gm_n_ms``, ``gm_p_ms``, ``g_pair_ms`` at every corner), ``tune`` at code 0
+       at slow
+   * - Direction of rotation left to chance
+     - A quarter-segment gate offset gives a forward to backward gain ratio of 1.02 to 1.05, so a
+       large share of noise seeds start backward and swap I and Q.
+     - blocker
+     - Steering transconductor in rtwo_amp, fed from the previous segment through a 53 to 63 degree
+       RC lag. Start-up noise is a seeded trrandom current. Every ring bench fits the sixteen
+       amplifier nodes and gives no figure unless the forward wave is 20 dB above the backward one.
+     - ``startup.forward_db``, ``reverse`` bench, every ring bench's direction check
+   * - Fixed capacitance undercounted
+     - Gate-drain overlap counted once, buffer Miller capacitance, bank off capacitance and the gate
+       route were missing, which put code 15 below 14.7 GHz.
+     - blocker
+     - Budget recounted. Amplifier and buffer capacitance are read from .ac at the operating point
+       (``amp`` bench, ``c_amp_ff``). Every route between segments is a modelled wire.
+     - ``tune.f15_ghz``
+   * - Inter-segment routes missing from the ring
+     - A uniform rule put segment 0's steering input on its own conductor across the Moebius
+       crossing, which turns that pair's gain into loss.
+     - serious
+     - Every steering route is a ``rtwo_route`` instance in ``rtwo_ring``. Segment 0 takes segment
+       7's conductors crossed, and the crossing lies inside segment 7 after its bank node.
+     - ``startup.swing_spread`` over the sixteen amplifier nodes
+   * - Phase budget missed a factor of root two
+     - A spacing is the difference of two tap delays, so 0.15 ps per buffer gives up to 3.9 degrees
+       at 15.3 GHz from the buffers alone.
+     - serious
+     - Tap path delay sigma budget of 0.10 ps. The phase bench runs at code 15.
+     - ``phase_spacing`` (30 samples), ``phase.lag0_deg`` to ``lag7_deg``
+   * - ready not gated by en, false ready on a bad vref
+     - A vdd-biased detector draws about 0.5 mA in power-down, and vref at 0 V or open lets the
+       comparator offset decide ready.
+     - serious
+     - en cuts the detector bias and clamps its hold node, ready is NOR of en_b and the comparator,
+       a built-in offset keeps ready low at vref 0 V, and a rhigh pull-up makes an open vref mean
+       never ready.
+     - ``leak``, ``detect`` bench (``ready_open_v``, ``vref_zero_ok``, ``ready_pulse_low``)
+   * - Detector mismatch as wide as its trip window
+     - Sense devices small enough for 2 fF have sigma Vt near 14 mV, about one sigma of the window.
+     - serious
+     - Steady swing target of 1.0 Vpp at slow with the trip near 0.75 Vpp. The comparator pair and
+       resistors are the large matched parts. The sense followers are still small.
+     - not yet run: the 30-sample mismatch start-up at slow
+   * - CPU budget did not close
+     - About 104 ring transients starting from en would take about 98 minutes of CI.
+     - serious
+     - One start-up run per corner. The other ring benches start with en high from a forward
+       preset, settle 1 ns and measure 2 ns. Noise sources are only placed in the start-up bench,
+       because each trrandom step is a time-step breakpoint.
+     - CI wall time and cost per simulated nanosecond in README.md

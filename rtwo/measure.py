@@ -1,0 +1,107 @@
+"""Figures of a rotating wave: frequency, harmonics, direction and tap phases."""
+
+import numpy as np
+
+from .wave import WaveformError
+
+SEGMENTS = 8
+NODES = 2 * SEGMENTS  # P of every segment, then N: one wavelength around the Moebius ring
+
+
+def wrap(degrees):
+    """An angle folded into (-180, 180]."""
+    folded = np.mod(np.asarray(degrees, dtype=float) + 180.0, 360.0) - 180.0
+    return np.where(folded == -180.0, 180.0, folded)
+
+
+def crossings(time, values, level, edge="rise"):
+    """Interpolated times at which values cross level on the given edge."""
+    above = values > level
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    elif edge == "fall":
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    else:
+        raise ValueError(f"edge must be rise or fall, not {edge}")
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(time, values, min_cycles=4):
+    """Mean frequency from the rising crossings of values through their mid level."""
+    level = 0.5 * (np.max(values) + np.min(values))
+    edges = crossings(time, values, level)
+    if edges.size < min_cycles + 1:
+        raise WaveformError(f"only {edges.size} rising crossings, no oscillation to measure")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def harmonics(time, values, freq, count=2):
+    """Complex amplitudes of harmonics 1..count, as A exp(j phi) for A cos(n w t + phi).
+
+    The fit uses the whole cycles at the end of the record, resampled on a uniform grid.
+    """
+    cycles = np.floor((time[-1] - time[0]) * freq)
+    if cycles < 2:
+        raise WaveformError("fewer than two cycles to fit harmonics")
+    start = time[-1] - cycles / freq
+    grid = np.linspace(start, time[-1], int(cycles * 64), endpoint=False)
+    sampled = np.interp(grid, time, values)
+    omega = 2 * np.pi * freq * (grid - start)
+    basis = [np.ones_like(grid)]
+    for order in range(1, count + 1):
+        basis += [np.cos(order * omega), np.sin(order * omega)]
+    weights = np.linalg.lstsq(np.stack(basis, axis=1), sampled, rcond=None)[0]
+    phase_origin = 2 * np.pi * freq * start
+    result = []
+    for order in range(1, count + 1):
+        cosine, sine = weights[2 * order - 1], weights[2 * order]
+        amplitude = (cosine - 1j * sine) * np.exp(-1j * order * phase_origin)
+        result.append(amplitude)
+    return np.array(result)
+
+
+def theta2(time, values, freq):
+    """Phase of the second harmonic against twice the fundamental's, in degrees."""
+    first, second = harmonics(time, values, freq)
+    if abs(first) == 0 or abs(second) == 0:
+        raise WaveformError("no fundamental or second harmonic to compare")
+    return float(wrap(np.degrees(np.angle(second) - 2 * np.angle(first))))
+
+
+def direction(phasors):
+    """Forward and backward wave amplitudes from the fundamental at the NODES ring positions.
+
+    A forward wave lags by 360/NODES degrees from each position to the next.
+    """
+    phasors = np.asarray(phasors)
+    if phasors.shape != (NODES,):
+        raise WaveformError(f"need {NODES} node phasors, got {phasors.shape}")
+    steps = np.exp(2j * np.pi * np.arange(NODES) / NODES)
+    forward = abs(np.sum(phasors * steps)) / NODES
+    backward = abs(np.sum(phasors / steps)) / NODES
+    return forward, backward
+
+
+def forward_ratio_db(phasors):
+    forward, backward = direction(phasors)
+    return float(20 * np.log10(max(forward, 1e-30) / max(backward, 1e-30)))
+
+
+def tap_lags(phasors):
+    """Lag of every tap behind the one before it, in degrees, tap 0 behind tap 7 last."""
+    angles = np.degrees(np.angle(np.asarray(phasors)))
+    return wrap(angles - np.roll(angles, -1))
+
+
+def spacing_error(phasors, nominal=45.0):
+    """Worst distance of a tap-to-tap lag from its nominal value, in degrees."""
+    return float(np.max(np.abs(tap_lags(phasors) - nominal)))
+
+
+def good_taps(lows, highs, lags, supply, nominal=45.0, tolerance=22.5):
+    """Taps that swing within 10 % of both rails and lag the tap before them by nominal +/- tolerance."""
+    lows, highs, lags = (np.asarray(values, dtype=float) for values in (lows, highs, lags))
+    toggles = (lows <= 0.1 * supply) & (highs >= 0.9 * supply)
+    spaced = np.abs(np.roll(lags, 1) - nominal) <= tolerance
+    return int(np.count_nonzero(toggles & spaced))

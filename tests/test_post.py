@@ -1,0 +1,146 @@
+import numpy as np
+import pytest
+
+from rtwo import post
+
+from synth import SUPPLY, ring, times, write
+
+
+def bench_folder(tmp_path, files):
+    for name, columns in files.items():
+        write(tmp_path / name, columns.pop("time"), columns)
+    return tmp_path
+
+
+def rotating(freq, **options):
+    time = times()
+    return {"time": time, **ring(time, freq, **options)}
+
+
+def figures(capsys, bench, folder):
+    code = post.main(["post", bench, str(folder)])
+    lines = capsys.readouterr().out.splitlines()
+    values = dict(line.split(" = ") for line in lines if " = " in line)
+    return code, {name: float(value) for name, value in values.items()}
+
+
+def test_tune_reads_each_code(tmp_path, capsys):
+    folder = bench_folder(tmp_path, {
+        "tune_c0.txt": rotating(12.7e9),
+        "tune_c7.txt": rotating(13.8e9),
+        "tune_c8.txt": rotating(13.97e9),
+        "tune_c15.txt": rotating(15.3e9),
+    })
+    code, values = figures(capsys, "tune", folder)
+    assert code == 0
+    assert values["f0_ghz"] == pytest.approx(12.7, abs=2e-3)
+    assert values["f15_ghz"] == pytest.approx(15.3, abs=2e-3)
+    assert values["step78_mhz"] == pytest.approx(170, abs=3)
+
+
+def test_tune_step_keeps_its_sign(tmp_path, capsys):
+    folder = bench_folder(tmp_path, {
+        "tune_c0.txt": rotating(12.7e9),
+        "tune_c7.txt": rotating(13.97e9),
+        "tune_c8.txt": rotating(13.8e9),
+        "tune_c15.txt": rotating(15.3e9),
+    })
+    assert figures(capsys, "tune", folder)[1]["step78_mhz"] == pytest.approx(-170, abs=3)
+
+
+@pytest.mark.parametrize("sense", [-1, 0])
+def test_no_figure_without_forward_rotation(tmp_path, capsys, sense):
+    folder = bench_folder(tmp_path, {"phase.txt": rotating(14e9, sense=sense)})
+    code, values = figures(capsys, "phase", folder)
+    assert code == 1
+    assert values == {}
+
+
+def test_missing_table_fails(tmp_path, capsys):
+    code, values = figures(capsys, "tune", tmp_path)
+    assert code == 1
+    assert values == {}
+
+
+def test_phase_spacing_finds_the_bad_tap(tmp_path, capsys):
+    offsets = [0, 0, 0, 0, 0, 2.5, 0, 0]
+    folder = bench_folder(tmp_path, {"phase.txt": rotating(15.2e9, tap_offsets=offsets)})
+    code, values = figures(capsys, "phase", folder)
+    assert code == 0
+    assert values["spacing_err_deg"] == pytest.approx(2.5, abs=0.2)
+    assert values["lag4_deg"] == pytest.approx(47.5, abs=0.2)
+    assert values["lag5_deg"] == pytest.approx(42.5, abs=0.2)
+
+
+def test_pushing_ratio_and_proxy(tmp_path, capsys):
+    folder = bench_folder(tmp_path, {
+        "push_stub_hi.txt": rotating(14.004e9, second=0.05, second_phase=np.radians(10)),
+        "push_stub_lo.txt": rotating(13.996e9, second=0.05, second_phase=np.radians(10)),
+        "push_amp_hi.txt": rotating(14.010e9, second=0.05, second_phase=np.radians(-40)),
+        "push_amp_lo.txt": rotating(13.990e9, second=0.05, second_phase=np.radians(-40)),
+    })
+    code, values = figures(capsys, "pushing", folder)
+    assert code == 0
+    assert values["push_mhz_per_v"] == pytest.approx(200, rel=0.02)
+    assert values["push_amp_mhz_per_v"] == pytest.approx(500, rel=0.02)
+    assert values["push_ratio"] == pytest.approx(0.4, rel=0.03)
+    assert values["theta2_stub_deg"] == pytest.approx(10, abs=0.5)
+    assert values["theta2_amp_deg"] == pytest.approx(-40, abs=0.5)
+    expected = np.sin(np.radians(10)) / np.sin(np.radians(40))
+    assert values["proxy_ratio"] == pytest.approx(expected, rel=0.03)
+
+
+def test_power_from_supply_product(tmp_path, capsys):
+    table = rotating(14e9)
+    table["psup"] = np.full_like(table["time"], 0.018) + 0.004 * np.sin(2 * np.pi * 14e9 * table["time"])
+    folder = bench_folder(tmp_path, {"power.txt": table})
+    code, values = figures(capsys, "power", folder)
+    assert code == 0
+    assert values["p_mw"] == pytest.approx(18.0, rel=0.01)
+
+
+def startup_table(swings, ready_at=6e-9):
+    time = times(stop=9e-9)
+    table = {"time": time, **ring(time, 13e9, swings=swings)}
+    table["en"] = SUPPLY * (time > 0.2e-9)
+    table["ready"] = SUPPLY * (time > ready_at)
+    for segment in range(8):
+        for name in ("l{}p", "l{}n", "k{}p", "k{}n", "x{}.m1p", "x{}.m1n", "x{}.m2p", "x{}.m2n",
+                     "x{}.m3p", "x{}.m3n", "x{}.bp", "x{}.bn"):
+            table[name.format(segment)] = table[f"a{segment}p"] * 0.9
+    return table
+
+
+@pytest.mark.parametrize("weak", [2, 13])
+def test_startup_finds_the_weakest_node(tmp_path, capsys, weak):
+    swings = np.full(16, 0.5)
+    swings[weak] = 0.35
+    folder = bench_folder(tmp_path, {"startup.txt": startup_table(swings)})
+    code, values = figures(capsys, "startup", folder)
+    assert code == 0
+    assert values["t_ready_ns"] == pytest.approx(5.8, abs=0.01)
+    assert values["good_taps"] == 8
+    assert values["swing_spread"] == pytest.approx(0.5 / 0.35, rel=0.01)
+    line = 2 * 0.5 * 0.9 if weak >= 8 else 2 * 0.35 * 0.9
+    assert values["vpp_min_v"] == pytest.approx(min(0.7, line), rel=0.01)
+
+
+def test_startup_without_ready_fails(tmp_path, capsys):
+    folder = bench_folder(tmp_path, {"startup.txt": startup_table(np.full(16, 0.5), ready_at=1.0)})
+    code, values = figures(capsys, "startup", folder)
+    assert code == 1
+    assert values == {}
+
+
+def test_startup_with_a_missing_node_fails(tmp_path, capsys):
+    table = startup_table(np.full(16, 0.5))
+    del table["x3.m2n"]
+    folder = bench_folder(tmp_path, {"startup.txt": table})
+    assert figures(capsys, "startup", folder)[0] == 1
+
+
+def test_reverse_reports_the_direction(tmp_path, capsys):
+    folder = bench_folder(tmp_path, {"reverse.txt": rotating(12.8e9, sense=-1)})
+    code, values = figures(capsys, "reverse", folder)
+    assert code == 0
+    assert values["forward_db"] < -40
