@@ -1,7 +1,7 @@
 rtwo_detect threshold, enable and power-down bench
 
 * THRESHOLD AND LINE FREQUENCY
-.param vref_nom=0.09 fline=14e9
+.param vref_nom=0.065 fline=14e9
 .csparam vdd_level={vdd}
 
 * SUPPLIES AND ENABLES

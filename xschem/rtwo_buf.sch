@@ -25,7 +25,7 @@ T {0.02 fF/um2 plus fringe} -470 75 0 0 0.15 0.15 {}
 T {13 kOhm. The gate settles within 1.6 ns} -190 100 0 0 0.15 0.15 {}
 T {of vddr or of the line swing starting.} -190 115 0 0 0.15 0.15 {}
 T {OUTPUT INVERTER} 60 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -120 0 0 {name=M1 l=0.13u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -120 0 0 {name=M1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -150 0 0 {name=l7 lab=vddr}
 C {lab_pin.sym} 80 -120 0 0 {name=l8 lab=in}
 C {lab_pin.sym} 120 -90 0 0 {name=l9 lab=out}
@@ -39,7 +39,24 @@ T {Gate DC-coupled to the line, which sits at vddr minus an amplifier} 170 -170 
 T {PMOS Vsg, so M1 idles at the amplifier current density. A self-biased} 170 -155 0 0 0.15 0.15 {}
 T {inverter has almost no overdrive at slow and cannot follow 15 GHz.} 170 -140 0 0 0.15 0.15 {}
 T {Drive falls once the line common mode rises above 0.5 V.} 170 -120 0 0 0.15 0.15 {}
-T {Its length draw sets most of the delay mismatch.} 170 -100 0 0 0.15 0.15 {}
+T {8 um in all with M3 to M5.} 170 -100 0 0 0.15 0.15 {}
 T {AC-coupled and self-biased to carry the M1 current.} 170 40 0 0 0.15 0.15 {}
 T {M1 and M2 are the smallest that reach 90 % of vddr} 170 55 0 0 0.15 0.15 {}
 T {into the mixer load at tt. The output is inverted.} 170 70 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -120 0 0 {name=M3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -150 0 0 {name=l32 lab=vddr}
+C {lab_pin.sym} 680 -120 0 0 {name=l33 lab=in}
+C {lab_pin.sym} 720 -90 0 0 {name=l34 lab=out}
+C {lab_pin.sym} 720 -120 0 0 {name=l35 lab=vddr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -120 0 0 {name=M4 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -150 0 0 {name=l36 lab=vddr}
+C {lab_pin.sym} 880 -120 0 0 {name=l37 lab=in}
+C {lab_pin.sym} 920 -90 0 0 {name=l38 lab=out}
+C {lab_pin.sym} 920 -120 0 0 {name=l39 lab=vddr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -120 0 0 {name=M5 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -150 0 0 {name=l40 lab=vddr}
+C {lab_pin.sym} 1080 -120 0 0 {name=l41 lab=in}
+C {lab_pin.sym} 1120 -90 0 0 {name=l42 lab=out}
+C {lab_pin.sym} 1120 -120 0 0 {name=l43 lab=vddr}
+T {M1, M3, M4 and M5 are drawn as four devices, because the kit draws one} 700 -200 0 0 0.15 0.15 {}
+T {length error a device and that error sets the delay mismatch.} 700 -185 0 0 0.15 0.15 {}
