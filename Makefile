@@ -7,7 +7,7 @@ SEGMENT_LEAVES := rtwo_amp rtwo_bank rtwo_buf
 CELLS := rtwo_seg rtwo_header rtwo_bias rtwo_detect
 CONFIG := signoff/rtwo.toml
 
-.PHONY: all cells netlists test demo clean
+.PHONY: all cells netlists test demo plots clean
 all: cells
 
 # LEAF NETLISTS
@@ -38,3 +38,7 @@ test:
 # one start-up run at typical, figures printed
 demo: cells
 	signoff sim $(CONFIG) startup --corner tt
+
+# document plots from the last sign-off run
+plots:
+	$(PYTHON) -m rtwo.plots startup build/signoff/rtwo/spec/startup/tt/startup.txt doc/startup_tt.png

@@ -58,3 +58,9 @@ Header leakage
 --------------
 A low-voltage PMOS header wide enough for a 30 mV drop at slow leaks 14 to 60 uA at fast. The
 header is a thick-oxide sg13_hv_pmos of 19.2 mm, which leaks about 0.3 uA.
+
+Detector trip at the steady swing
+---------------------------------
+With vref at 0.09 V the detector tripped at 0.73 Vpp, and the loaded ring settled at 0.73 Vpp at
+typical, so ready rose slowly and late. vref is now 0.065 V, which trips at 0.64 Vpp at typical
+and 0.58 Vpp at slow. The swing itself is short of the plan and is the first item for the corners.

@@ -65,8 +65,9 @@ Findings of the first review
    * - Detector mismatch as wide as its trip window
      - Sense devices small enough for 2 fF have sigma Vt near 14 mV, about one sigma of the window.
      - serious
-     - Steady swing target of 1.0 Vpp at slow with the trip near 0.75 Vpp. The comparator pair and
-       resistors are the large matched parts. The sense followers are still small.
+     - The comparator pair and resistors are the large matched parts. The sense followers are
+       still small. The steady swing is 0.73 Vpp at typical, short of the 1.0 Vpp planned for slow,
+       so vref is 0.065 V and the trip is 0.64 Vpp at typical.
      - not yet run: the 30-sample mismatch start-up at slow
    * - CPU budget did not close
      - About 104 ring transients starting from en would take about 98 minutes of CI.
@@ -75,3 +76,41 @@ Findings of the first review
        preset, settle 1 ns and measure 2 ns. Noise sources are only placed in the start-up bench,
        because each trrandom step is a time-step breakpoint.
      - CI wall time and cost per simulated nanosecond in README.md
+
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 26 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Steering too weak to set the direction
+     - Slow, code 0, release from power-down. The steering adds about 0.15 mS to the forward wave
+       against about 1 mS of excess gain, so a start that tips backward saturates backward and
+       stays there, and one CI seed cannot show it.
+     - blocker
+     - Confirmed at typical: preset backward at code 0, the ring is still backward after 8 ns
+       (forward over backward -45 dB). Tripling the steering devices did not turn it. No fix yet.
+       The case is the project's own row ``reverse_recovery`` at every corner, listed as pending.
+     - ``reverse`` bench and row, every corner. The 20-seed start-up record is not built yet.
+   * - Second harmonic blind to the bank
+     - With one switch between two capacitors the even mode, which carries the second harmonic,
+       sees only the switch-node parasitics, so moving the bank cannot change the pushing ratio.
+     - serious
+     - Each conductor's capacitor switches to vss through its own NMOS. An on unit now loads the
+       even mode with 7.7 fF per conductor against 2.7 fF off at 28 GHz. The pushing ratio is
+       still 0.87 at typical against 0.7, so the row stays pending.
+     - ``pushing.push_ratio``, ``pushing.proxy_ratio``
+   * - Model fitted to the schematic
+     - Extraction that adds 5 fF per segment moves code 8 by about 300 MHz, while a model fitted
+       and compared on the schematic still agrees with itself.
+     - serious
+     - Not built yet. The model bench must include the extracted rtwo_seg netlist in its fitting
+       runs and in its code 8 comparison, and fail when that netlist is missing. This rule stands
+       with the model's entry on the pending list.
+     - model rows, once the model bench exists

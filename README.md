@@ -38,7 +38,49 @@ the distributed-stubs technique of Shehata, Keaveney and Staszewski (IEEE JSSC 2
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic, with estimated wire loads, because the segment is not drawn yet.
+Rows of the specification come from one `signoff run signoff/rtwo.toml` (the run that CI repeats),
+the design rows from `signoff sim` of the amp and detect benches. A dash is a corner at which the
+row is not run, and "none" a run that gave no figure.
+
+| Row | Limit | tt | slow | fast | Bench | Status |
+|---|---|---|---|---|---|---|
+| tune_code0, f at code 0 (GHz) | ≤ 13.3 | 12.91 | 12.63 | 13.20 | tune | met |
+| tune_code15, f at code 15 (GHz) | ≥ 14.7 | 15.26 | 15.15 | 15.37 | tune | met |
+| tune_step78, f8 − f7 (MHz) | 1 to 250 | 163 | 175 | 153 | tune | met |
+| phase_spacing, worst spacing error, mean + 3σ of 30 samples (deg) | ≤ 4 | 3.27 | – | – | phase | met |
+| pushing at code 8 (MHz/V) | ≤ 400 | 958 | 725 | 661 | pushing | pending |
+| pushing_vs_amp, stubs over amplifier-placed banks | ≤ 0.7 | 0.87 | – | – | pushing | pending |
+| pushing_vs_amp_stretch | ≤ 0.5 | 0.87 | – | – | pushing | stretch, missed |
+| harmonic_proxy_stretch, \|sin θ2\| ratio | ≤ 1 | 1.02 | 0.90 | 1.20 | pushing | stretch, missed |
+| ready_time, en to ready (ns) | ≤ 20 | 12.06 | none | 8.11 | startup | pending |
+| ready_swing, least node swing after ready (V) | ≥ 0.6 | 0.706 | none | 0.738 | startup | pending |
+| main_typical, good taps | 8 | 8 | – | – | startup | met |
+| main_corners, good taps | 8 | 8 | none | 8 | startup | pending |
+| supply_power (mW) | ≤ 30 | 23.0 | – | – | power | met |
+| powerdown_current (µA) | ≤ 10 | – | – | 0.35 | leak | met |
+| model_step, model_monotonic, model_agreement | | | | | model | not built |
+| reverse_recovery, forward over backward after a backward preset (dB) | ≥ 20 | −41 | −39 | −42 | reverse | pending |
+| amp_gain_slow, pair negative conductance (mS) | ≥ 2.2 | – | 2.21 | – | amp | met |
+| detect_open_vref, ready with vref open (V) | ≤ 0.12 | 0.003 | 0.002 | 0.004 | detect | met |
+| detect_zero_vref, ready low at vref 0 V | 1 | 1 | 1 | 1 | detect | met |
+| detect_en_pulse, ready cleared by a 3 ns en-low pulse | 1 | 1 | 1 | 1 | detect | met |
+
+At slow the ring starts about 10 ns after en and grows to only 0.62 Vpp in the 21.5 ns run, so
+ready never rises and the start-up rows give no figure there. The detector trips at 0.64 Vpp at
+tt, 0.58 Vpp at slow and 0.72 Vpp at fast with vref at 0.065 V. The steady swing at tt is 0.73 Vpp,
+below the 1.0 Vpp planned for slow.
+
+![Start-up at typical](doc/startup_tt.png)
+
+Start-up from power-down at typical, code 0, from the startup bench of the same sign-off run
+(schematic). The plot is made by `make plots` (`rtwo/plots.py`).
+
+## Cost
+
+One simulated nanosecond of the whole ring at typical costs about 50 s of one core (tune at tt,
+598 s for four 3 ns runs, with eight runs sharing the machine). The sign-off's spec check took
+1960 s on 8 cores, and CI as a whole CI_WALL.
 
 ## Use
 
