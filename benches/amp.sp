@@ -1,7 +1,9 @@
 RTWO amplifier and steering at the balance point
 
-* The amplifier is a leaf inside rtwo_seg, which the deck does not place, so its netlist comes in here.
+* The amplifier and buffer are leaves inside rtwo_seg, which the deck does not place, so their
+* netlists come in here.
 .include build/xschem/rtwo_amp.spice
+.include build/xschem/rtwo_buf.spice
 
 * SUPPLY AND BIAS
 VSUP sup 0 {vdd}
@@ -18,6 +20,13 @@ VN n line 0 ac 0
 VSP sp line 0 ac 0
 VSN sn line 0 ac 0
 CLINE line 0 1m
+
+* TAP BUFFER
+* On the same line node, into a copy of the mixer's LO input.
+XBUF buf tap vddr 0 rtwo_buf
+VBUF buf line 0 ac 0
+XMIX 0 tap 0 0 sg13_lv_nmos w=6u l=0.13u ng=3
+XROUTE tap 0 cparasitic c=10f
 
 .control
 op
@@ -76,6 +85,15 @@ let c_steer_in_ff = 1e15 * imag(y_input) / (2 * pi * 14e9)
 echo "c_steer_in_ff = $&c_steer_in_ff"
 let g_steer_in_ms = 1e3 * real(y_input)
 echo "g_steer_in_ms = $&g_steer_in_ms"
+
+* BUFFER INPUT
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+alter @vbuf[acmag] = 1
+ac lin 1 14e9 14e9
+let y_buf = -i(vbuf) / (v(buf) - v(line))
+let c_buf_ff = 1e15 * imag(y_buf) / (2 * pi * 14e9)
+echo "c_buf_ff = $&c_buf_ff"
 .endc
 
 .end

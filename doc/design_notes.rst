@@ -18,7 +18,7 @@ With 4 um devices the taps reached 0.03 to 0.93 V in the ring, below the 90 % of
 good tap needs, and no tap counted as good. A second inverter after it was tried. Its first stage
 then swung rail to rail, but the second stage either lost its duty cycle or could not drive the
 mixer load at 14 GHz. Doubling the single stage (PMOS 8 um, NMOS 9 um) gave -0.04 to 1.12 V and
-eight good taps, at the cost of about 22 fF of input capacitance per buffer and 2 mW in all.
+eight good taps. Its input capacitance is 23.4 fF into the mixer load (``c_buf_ff`` of the amp bench at tt), 11.7 fF differential for the two buffers of a segment.
 
 Unloaded dummies loaded the line unevenly
 -----------------------------------------

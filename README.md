@@ -62,6 +62,8 @@ row is not run, and "none" a run that gave no figure.
 | model_step, model_monotonic, model_agreement | | | | | model | not built |
 | reverse_recovery, forward over backward after a backward preset (dB) | ≥ 20 | −41 | −39 | −42 | reverse | pending |
 | amp_gain_slow, pair negative conductance (mS) | ≥ 2.2 | – | 2.21 | – | amp | met |
+| amplifier capacitance, c_amp_ff (fF) | budget 30 | 34.1 | 33.5 | – | amp | design figure |
+| buffer input capacitance, c_buf_ff (fF) | | 23.4 | 22.8 | – | amp | design figure |
 | detect_open_vref, ready with vref open (V) | ≤ 0.12 | 0.003 | 0.002 | 0.004 | detect | met |
 | detect_zero_vref, ready low at vref 0 V | 1 | 1 | 1 | 1 | detect | met |
 | detect_en_pulse, ready cleared by a 3 ns en-low pulse | 1 | 1 | 1 | 1 | detect | met |
@@ -74,7 +76,13 @@ below the 1.0 Vpp planned for slow.
 ![Start-up at typical](doc/startup_tt.png)
 
 Start-up from power-down at typical, code 0, from the startup bench of the same sign-off run
-(schematic). The plot is made by `make plots` (`rtwo/plots.py`).
+(schematic). The plot is made by `make plots` (`rtwo/plots.py`, which needs matplotlib).
+
+The ring benches other than startup begin with en high and preset the rotation with a 0.2 ns
+burst of 14 GHz current into the sixteen amplifier nodes, phased as a forward wave. The burst is
+part of the testbench fixture (`benches/fixture.spice`), not of the IP. Every ring bench fits the
+fundamental at the sixteen amplifier nodes and prints no figure unless the forward wave is 20 dB
+above the backward one.
 
 ## Cost
 
