@@ -87,8 +87,9 @@ above the backward one.
 ## Cost
 
 One simulated nanosecond of the whole ring at typical costs about 50 s of one core (tune at tt,
-598 s for four 3 ns runs, with eight runs sharing the machine). The sign-off's spec check took
-1960 s on 8 cores, and CI as a whole CI_WALL.
+598 s for four 3 ns runs, with eight runs sharing the machine). A whole `.ci/run` on a clean clone
+took 1966 s on 8 cores, almost all of it in the sign-off's spec check. The slowest single runs are
+the 21.5 ns start-up runs, about 16 minutes each.
 
 ## Use
 
