@@ -30,15 +30,18 @@ Frequency low after the buffer change
 -------------------------------------
 With 250 um segments the ring ran at 12.40, 13.52 and 14.75 GHz at codes 0, 8 and 15. The larger
 buffers then moved code 8 to 13.17 GHz. The segment was shortened to 225 um, which lowers the
-line's inductance by 10 % and its capacitance by a small part of the total.
+line's inductance by 10 % and its capacitance by a small part of the total. The sign-off run then
+gave 12.91, 14.04 and 15.26 GHz at typical, and codes 0 and 15 within their limits at slow and
+fast.
 
 Steering does not turn a backward wave
 --------------------------------------
 The steering transconductor gives 0.15 mS of gain to a forward wave and none to a backward one.
 Started from a backward preset at code 0, the ring stayed backward (forward over backward
--45 dB after 8 ns). A saturated wave suppresses the other direction, so the steering sets the
-direction only while the amplitude grows from noise. Tripling the steering devices did not turn
-it either. This is open, and the ``reverse_recovery`` row stays on the pending list.
+-41 dB after 8 ns at tt in the sign-off run, -39 dB at slow, -42 dB at fast). A saturated wave
+suppresses the other direction, so the steering sets the direction only while the amplitude grows
+from noise. In a reduced ring with a lumped line, tripling the steering devices did not turn it
+either. This is open, and the ``reverse_recovery`` row stays on the pending list.
 
 Simulation slowed by noise breakpoints
 --------------------------------------

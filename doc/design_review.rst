@@ -94,8 +94,9 @@ Findings of the second review
        against about 1 mS of excess gain, so a start that tips backward saturates backward and
        stays there, and one CI seed cannot show it.
      - blocker
-     - Confirmed at typical: preset backward at code 0, the ring is still backward after 8 ns
-       (forward over backward -45 dB). Tripling the steering devices did not turn it. No fix yet.
+     - Confirmed at every corner: preset backward at code 0, the ring is still backward after
+       8 ns (forward over backward -39 to -42 dB). In a reduced ring with a lumped line, tripling
+       the steering devices did not turn it. No fix yet.
        The case is the project's own row ``reverse_recovery`` at every corner, listed as pending.
      - ``reverse`` bench and row, every corner. The 20-seed start-up record is not built yet.
    * - Second harmonic blind to the bank
