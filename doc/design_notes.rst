@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each note keeps one failure met while building the first cut, with its cause and the fix taken.
-Figures are from the schematic at the typical corner unless a note says otherwise.
+Every figure is from the schematic at the typical corner. A figure cited from "the sign-off run"
+comes from the committed design's ``signoff run signoff/rtwo.toml``. The others come from one-off
+ngspice runs of the whole ring with the power bench's deck, made at that step of the design and
+not kept, or from the amp bench where the note names it.
 
 Tap buffer stuck near a rail
 ----------------------------
@@ -36,7 +39,8 @@ fast.
 
 Steering does not turn a backward wave
 --------------------------------------
-The steering transconductor gives 0.15 mS of gain to a forward wave and none to a backward one.
+The steering transconductor gives 0.15 mS of gain to a forward wave and none to a backward one
+(amp bench at tt, ``g_steer_fwd_ms`` and ``g_steer_bwd_ms``).
 Started from a backward preset at code 0, the ring stayed backward (forward over backward
 -41 dB after 8 ns at tt in the sign-off run, -39 dB at slow, -42 dB at fast). A saturated wave
 suppresses the other direction, so the steering sets the direction only while the amplitude grows

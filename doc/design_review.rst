@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was built, and again after a second reading of the plan and
 the specification. Each finding below was worked from a concrete case. The table keeps the case, how
-serious it was, what we changed, and the bench, row or recorded run that covers it. A finding whose
-fix is not yet shown in simulation says so.
+serious it was, what we changed, and the bench, row or recorded run that covers it. The failing
+cases are the reviewers' hand calculations. Figures in the fix column are from the schematic, from
+the sign-off run or the bench that they name. A finding whose fix is not yet shown in simulation
+says so.
 
 Findings of the first review
 ----------------------------
@@ -31,7 +33,7 @@ Findings of the first review
        large share of noise seeds start backward and swap I and Q.
      - blocker
      - Steering transconductor in rtwo_amp, fed from the previous segment through a 53 to 63 degree
-       RC lag. Start-up noise is a seeded trrandom current. Every ring bench fits the sixteen
+       RC lag (amp bench, ``lag_deg`` over the corners). Start-up noise is a seeded trrandom current. Every ring bench fits the sixteen
        amplifier nodes and gives no figure unless the forward wave is 20 dB above the backward one.
      - ``startup.forward_db``, ``reverse`` bench, every ring bench's direction check
    * - Fixed capacitance undercounted
@@ -104,7 +106,8 @@ Findings of the second review
        sees only the switch-node parasitics, so moving the bank cannot change the pushing ratio.
      - serious
      - Each conductor's capacitor switches to vss through its own NMOS. An on unit now loads the
-       even mode with 7.7 fF per conductor against 2.7 fF off at 28 GHz. The pushing ratio is
+       even mode with 7.7 fF per conductor against 2.7 fF off at 28 GHz, from a one-off .ac bench of
+       the bank alone that is not kept. The pushing ratio is
        still 0.87 at typical against 0.7, so the row stays pending.
      - ``pushing.push_ratio``, ``pushing.proxy_ratio``
    * - Model fitted to the schematic

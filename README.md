@@ -68,8 +68,8 @@ row is not run, and "none" a run that gave no figure.
 | detect_zero_vref, ready low at vref 0 V | 1 | 1 | 1 | 1 | detect | met |
 | detect_en_pulse, ready cleared by a 3 ns en-low pulse | 1 | 1 | 1 | 1 | detect | met |
 
-At slow the ring starts about 10 ns after en and grows to only 0.62 Vpp in the 21.5 ns run, so
-ready never rises and the start-up rows give no figure there. The detector trips at 0.64 Vpp at
+At slow the ring grows from about 13 ns, settles at 0.62 Vpp by 17 ns and ready never rises in
+the 21.5 ns run, so the start-up rows give no figure there. The detector trips at 0.64 Vpp at
 tt, 0.58 Vpp at slow and 0.72 Vpp at fast with vref at 0.065 V. The steady swing at tt is 0.73 Vpp,
 below the 1.0 Vpp planned for slow.
 
