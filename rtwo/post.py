@@ -45,6 +45,7 @@ def ring_state(waves, start, stop):
     highs = [np.max(part[name]) for name in TAPS]
     swings = np.array([np.ptp(part[name]) for name in AMP_NODES])
     return {
+        "part": part,
         "freq": freq,
         "forward_db": ratio,
         "lags": lags,
@@ -77,9 +78,8 @@ def pushing(folder):
     for place in ("stub", "amp"):
         runs = {}
         for side in ("hi", "lo"):
-            waves = load(folder / f"push_{place}_{side}.txt")
-            state = settled(waves)
-            part = waves.window(SETTLE, SETTLE + MEASURE)
+            state = settled(load(folder / f"push_{place}_{side}.txt"))
+            part = state["part"]
             angle = measure.theta2(part.time, part["a0p"], state["freq"])
             runs[side] = (state["freq"], angle)
         push[place] = abs(runs["hi"][0] - runs["lo"][0]) / PUSH_STEP_V / 1e6
@@ -101,9 +101,7 @@ def phase(folder):
 
 
 def power(folder):
-    waves = load(folder / "power.txt")
-    settled(waves)
-    part = waves.window(SETTLE, SETTLE + MEASURE)
+    part = settled(load(folder / "power.txt"))["part"]
     watts = np.sum(0.5 * (part["psup"][1:] + part["psup"][:-1]) * np.diff(part.time)) / np.ptp(part.time)
     return {"p_mw": watts * 1e3}
 
