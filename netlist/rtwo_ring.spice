@@ -2,9 +2,9 @@
 
 * ONE SEGMENT OF LINE
 * Four sections, an amplifier stub and a buffer stub at the segment's start, and a bank stub at
-* its middle. bank_at_amp=1 hangs the bank stub from the amplifier node instead. cross=1 swaps
-* the conductors after the bank node, which closes the ring as a Moebius loop.
-.subckt rtwo_span ip in op on sp sn ap an kp kn tp tn b0 b1 b2 b3 vddr vbn vss bank_at_amp=0 cross=0 lseg=225
+* its middle. bank_at_amp=1 connects the bank at the amplifier node itself, with no stub between
+* them. cross=1 swaps the conductors after the bank node, which closes the ring as a Moebius loop.
+.subckt rtwo_span ip in op on sp sn ap an kp kn tp tn b0 b1 b2 b3 vddr vbn vss bank_at_amp=0 cross=0 lseg=235
 xl1 ip in m1p m1n vss rtwo_tl len={lseg/4}
 xl2 m1p m1n m2p m2n vss rtwo_tl len={lseg/4}
 .if (cross == 1)
@@ -18,12 +18,11 @@ xl4 m3p m3n op on vss rtwo_tl len={lseg/4}
 xsa ip in ap an vss rtwo_tl len=40
 xsb ip in bp bn vss rtwo_tl len=40
 .if (bank_at_amp == 1)
-xsk ap an kp kn vss rtwo_tl len=40
+xseg ap an ap an bp bn sp sn tp tn b0 b1 b2 b3 vddr vbn vss rtwo_seg
 .else
 xsk m2p m2n kp kn vss rtwo_tl len=40
-.endif
-
 xseg ap an kp kn bp bn sp sn tp tn b0 b1 b2 b3 vddr vbn vss rtwo_seg
+.endif
 .ends rtwo_span
 
 * DUMMY TAP LOAD
@@ -35,9 +34,7 @@ xroute tap vss cparasitic c=10f
 .ends rtwo_dummy
 
 * RING
-* Segment k is steered from segment k-1's amplifier node over a route of one segment's length.
-* Segment 0 takes segment 7's conductors crossed, because the Moebius crossing lies between them.
-.subckt rtwo_ring vddr vbn vss b0 b1 b2 b3 a0p a0n tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 bank_at_amp=0 lseg=225
+.subckt rtwo_ring vddr vbn vss b0 b1 b2 b3 a0p a0n tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 bank_at_amp=0 lseg=235
 x0 l0p l0n l1p l1n s0p s0n a0p a0n k0p k0n tap0 tap4 b0 b1 b2 b3 v0 vbn vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
 x1 l1p l1n l2p l2n s1p s1n a1p a1n k1p k1n d1p d1n b0 b1 b2 b3 v1 vbn vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
 x2 l2p l2n l3p l3n s2p s2n a2p a2n k2p k2n tap1 tap5 b0 b1 b2 b3 v2 vbn vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
@@ -57,23 +54,25 @@ xd5n d5n vss rtwo_dummy
 xd7p d7p vss rtwo_dummy
 xd7n d7n vss rtwo_dummy
 
-* steering routes
-xr0p a7n s0p vss rtwo_route len={lseg}
-xr0n a7p s0n vss rtwo_route len={lseg}
-xr1p a0p s1p vss rtwo_route len={lseg}
-xr1n a0n s1n vss rtwo_route len={lseg}
-xr2p a1p s2p vss rtwo_route len={lseg}
-xr2n a1n s2n vss rtwo_route len={lseg}
-xr3p a2p s3p vss rtwo_route len={lseg}
-xr3n a2n s3n vss rtwo_route len={lseg}
-xr4p a3p s4p vss rtwo_route len={lseg}
-xr4n a3n s4n vss rtwo_route len={lseg}
-xr5p a4p s5p vss rtwo_route len={lseg}
-xr5n a4n s5n vss rtwo_route len={lseg}
-xr6p a5p s6p vss rtwo_route len={lseg}
-xr6n a5n s6n vss rtwo_route len={lseg}
-xr7p a6p s7p vss rtwo_route len={lseg}
-xr7n a6n s7n vss rtwo_route len={lseg}
+* directional routes
+* Segment k takes its directional input from segment k-2's amplifier node, 45 degrees upstream.
+* The routes into segments 0 and 1 pass segment 7's Moebius crossing, so they swap conductors.
+xr0p a6n s0p vss rtwo_route len={2*lseg}
+xr0n a6p s0n vss rtwo_route len={2*lseg}
+xr1p a7n s1p vss rtwo_route len={2*lseg}
+xr1n a7p s1n vss rtwo_route len={2*lseg}
+xr2p a0p s2p vss rtwo_route len={2*lseg}
+xr2n a0n s2n vss rtwo_route len={2*lseg}
+xr3p a1p s3p vss rtwo_route len={2*lseg}
+xr3n a1n s3n vss rtwo_route len={2*lseg}
+xr4p a2p s4p vss rtwo_route len={2*lseg}
+xr4n a2n s4n vss rtwo_route len={2*lseg}
+xr5p a3p s5p vss rtwo_route len={2*lseg}
+xr5n a3n s5n vss rtwo_route len={2*lseg}
+xr6p a4p s6p vss rtwo_route len={2*lseg}
+xr6n a4n s6n vss rtwo_route len={2*lseg}
+xr7p a5p s7p vss rtwo_route len={2*lseg}
+xr7n a5n s7n vss rtwo_route len={2*lseg}
 
 * supply grid estimate
 * Metal5 and TopMetal1 straps from the header to each segment, about 0.3 ohm and 0.4 pF each.

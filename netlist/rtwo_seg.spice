@@ -10,14 +10,4 @@ xbufn bn tn vddr vss rtwo_buf
 xdec1 vddr vss cap_cmim w=20u l=20u
 xdec2 vddr vss cap_cmim w=20u l=20u
 
-* estimated wiring
-* The stub ends meet their devices over about 20 um of Metal5 each. These go once the cell is drawn.
-xwap ap vss cparasitic c=1.5f
-xwan an vss cparasitic c=1.5f
-xwkp kp vss cparasitic c=1.5f
-xwkn kn vss cparasitic c=1.5f
-xwbp bp vss cparasitic c=1.0f
-xwbn bn vss cparasitic c=1.0f
-xwsp sp vss cparasitic c=0.5f
-xwsn sn vss cparasitic c=0.5f
 .ends rtwo_seg

@@ -38,12 +38,12 @@ xggbp bp sh Rparasitic r={2*rgnd} tc1=0
 xggbn bn sh Rparasitic r={2*rgnd} tc1=0
 .ends rtwo_tl
 
-* STEERING ROUTE
-* One conductor of Metal3, 0.2 um wide, one segment long: 88 mohm/sq and about 0.06 fF/um
-* to the shield, in two pi sections.
-.subckt rtwo_route a b sh len=250 width=0.2
+* DIRECTIONAL ROUTE
+* One conductor of Metal5, 1.2 um wide over the Metal1 shield: 88 mohm/sq and about 0.05 fF/um,
+* in two pi sections. Its RC and the gates it feeds set the directional drive's lag.
+.subckt rtwo_route a b sh len=500 width=1.2
 .param rtot={0.088*len/width}
-.param ctot={0.06f*len}
+.param ctot={0.05f*len}
 xr1 a m Rparasitic r={rtot/2}
 xr2 m b Rparasitic r={rtot/2}
 xca a sh cparasitic c={ctot/4}

@@ -36,6 +36,30 @@ def frequency(time, values, min_cycles=4):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def settle(time, values, window=1e-9, tolerance=2e6, step=0.1e-9, start=0.0):
+    """First time from which two consecutive windows agree in frequency within tolerance.
+
+    Returns that time and the two windows' frequencies. A record that never settles raises.
+    """
+    span = time[-1] - start - 2 * window
+    if span < -1e-15:
+        raise WaveformError(f"record too short for two {window * 1e9:g} ns windows after {start * 1e9:g} ns")
+    for index in range(int(np.floor(max(span, 0.0) / step + 1e-6)) + 1):
+        begin = start + index * step
+        first = _window_frequency(time, values, begin, begin + window)
+        second = _window_frequency(time, values, begin + window, begin + 2 * window)
+        if abs(second - first) <= tolerance:
+            return begin, first, second
+    raise WaveformError(f"frequency still drifts by {abs(second - first) / 1e6:.1f} MHz in the last two windows")
+
+
+def _window_frequency(time, values, begin, end):
+    keep = (time >= begin) & (time <= end)
+    if np.count_nonzero(keep) < 16:
+        raise WaveformError(f"too few points between {begin:.3g} s and {end:.3g} s")
+    return frequency(time[keep], values[keep])
+
+
 def harmonics(time, values, freq, count=2):
     """Complex amplitudes of harmonics 1..count, as A exp(j phi) for A cos(n w t + phi).
 
@@ -67,6 +91,30 @@ def theta2(time, values, freq):
     if abs(first) == 0 or abs(second) == 0:
         raise WaveformError("no fundamental or second harmonic to compare")
     return float(wrap(np.degrees(np.angle(second) - 2 * np.angle(first))))
+
+
+def pole(freq, response, span=6):
+    """Complex pole (1/s) of the resonance that dominates a small-signal response.
+
+    Near its peak the response is fitted as A / (s - p) + B with s = j 2 pi f, over span points on
+    each side. A real part above zero is a mode that grows, in nepers per second.
+    """
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if freq.shape != response.shape or freq.size < 2 * span + 1:
+        raise WaveformError(f"need {2 * span + 1} points of response, got {freq.size}")
+    if not np.all(np.isfinite(response)) or np.any(np.diff(freq) <= 0):
+        raise WaveformError("response is not finite or its frequencies do not increase")
+    peak = int(np.argmax(np.abs(response)))
+    if peak < span or peak > freq.size - 1 - span:
+        raise WaveformError(f"response peaks at {freq[peak] / 1e9:.3g} GHz, at the edge of the sweep")
+    near = slice(peak - span, peak + span + 1)
+    scale = 2 * np.pi * freq[peak]
+    s = 2j * np.pi * freq[near] / scale
+    value = response[near] / np.abs(response[peak])
+    basis = np.stack([np.ones_like(s), s, value], axis=1)
+    solution = np.linalg.lstsq(basis, value * s, rcond=None)[0]
+    return complex(solution[2]) * scale
 
 
 def direction(phasors):

@@ -15,10 +15,13 @@ import numpy as np
 from . import measure
 from .wave import WaveformError, load
 
-SETTLE = 1e-9
-MEASURE = 2e-9
+PRESET_END = 0.3e-9
+WINDOW = 1e-9
+DRIFT_HZ = 2e6
 MIN_FORWARD_DB = 20.0
 PUSH_STEP_V = 0.04
+BUFFER_STEP_V = 0.04
+BUFFER_HZ = 14e9
 AMP_NODES = [f"a{k}p" for k in range(measure.SEGMENTS)] + [f"a{k}n" for k in range(measure.SEGMENTS)]
 TAPS = [f"tap{k}" for k in range(8)]
 RING_NODES = 14 * measure.SEGMENTS  # two conductors at four line nodes and three stub ends
@@ -57,28 +60,50 @@ def ring_state(waves, start, stop):
 
 
 def settled(waves):
-    return ring_state(waves, SETTLE, SETTLE + MEASURE)
+    """The ring over two consecutive windows whose frequencies agree within DRIFT_HZ."""
+    differential = waves["a0p"] - waves["a0n"]
+    begin, first, second = measure.settle(waves.time, differential, WINDOW, DRIFT_HZ, start=PRESET_END)
+    state = ring_state(waves, begin, begin + 2 * WINDOW)
+    state["drift"] = second - first
+    state["settle"] = begin
+    return state
+
+
+def worst_settling(states):
+    """Largest drift and latest settling time of several runs, in MHz and ns."""
+    return {
+        "drift_mhz": max(abs(state["drift"]) for state in states) / 1e6,
+        "settle_ns": max(state["settle"] for state in states) * 1e9,
+    }
 
 
 # BENCHES
 
 def tune(folder):
-    freq = {code: settled(load(folder / f"tune_c{code}.txt"))["freq"] for code in (0, 7, 8, 15)}
+    states = {code: settled(load(folder / f"tune_c{code}.txt")) for code in (0, 7, 8, 15)}
+    freq = {code: state["freq"] for code, state in states.items()}
     return {
         "f0_ghz": freq[0] / 1e9,
         "f7_ghz": freq[7] / 1e9,
         "f8_ghz": freq[8] / 1e9,
         "f15_ghz": freq[15] / 1e9,
         "step78_mhz": (freq[8] - freq[7]) / 1e6,
+        **worst_settling(states.values()),
     }
 
 
+def tune15(folder):
+    state = settled(load(folder / "tune_c15.txt"))
+    return {"f15_ghz": state["freq"] / 1e9, **worst_settling([state])}
+
+
 def pushing(folder):
-    figures, push, proxy = {}, {}, {}
+    figures, push, proxy, states = {}, {}, {}, []
     for place in ("stub", "amp"):
         runs = {}
         for side in ("hi", "lo"):
             state = settled(load(folder / f"push_{place}_{side}.txt"))
+            states.append(state)
             part = state["part"]
             angle = measure.theta2(part.time, part["a0p"], state["freq"])
             runs[side] = (state["freq"], angle)
@@ -89,21 +114,23 @@ def pushing(folder):
     figures["push_amp_mhz_per_v"] = push["amp"]
     figures["push_ratio"] = push["stub"] / push["amp"]
     figures["proxy_ratio"] = proxy["stub"] / proxy["amp"]
+    figures.update(worst_settling(states))
     return figures
 
 
 def phase(folder):
     state = settled(load(folder / "phase.txt"))
-    figures = {"spacing_err_deg": state["spacing_err"], "f_ghz": state["freq"] / 1e9}
+    figures = {"spacing_err_deg": state["spacing_err"], "f_ghz": state["freq"] / 1e9, **worst_settling([state])}
     for index, lag in enumerate(state["lags"]):
         figures[f"lag{index}_deg"] = float(lag)
     return figures
 
 
 def power(folder):
-    part = settled(load(folder / "power.txt"))["part"]
+    state = settled(load(folder / "power.txt"))
+    part = state["part"]
     watts = np.sum(0.5 * (part["psup"][1:] + part["psup"][:-1]) * np.diff(part.time)) / np.ptp(part.time)
-    return {"p_mw": watts * 1e3}
+    return {"p_mw": watts * 1e3, **worst_settling([state])}
 
 
 def startup(folder):
@@ -139,7 +166,48 @@ def reverse(folder):
     return {"forward_db": measure.forward_ratio_db(nodes), "f_ghz": freq / 1e9}
 
 
-BENCHES = {"tune": tune, "pushing": pushing, "phase": phase, "power": power, "startup": startup, "reverse": reverse}
+def amp_table(folder, code, sense):
+    table = load(folder / f"amp_c{code}_{sense}.txt", scale="frequency")
+    wave = table["wave_re"] + 1j * table["wave_im"]
+    return table, measure.pole(table.time, wave)
+
+
+def amp(folder):
+    """Direction and growth of the ring's waves at codes 0 and 15, and the segment's own figures."""
+    figures, ratios, growth_ratios = {}, [], []
+    for code in (0, 15):
+        forward, forward_pole = amp_table(folder, code, "fwd")
+        backward, backward_pole = amp_table(folder, code, "bwd")
+        grows, backward_grows = forward_pole.real / 1e9, backward_pole.real / 1e9
+        if grows <= 0:
+            raise WaveformError(f"{forward.source}: the forward wave decays ({grows:.3g} Np/ns)")
+        pole_hz = forward_pole.imag / (2 * np.pi)
+        gain = {name: float(np.interp(pole_hz, table.time, table["g_ms"]))
+                for name, table in (("fwd", forward), ("bwd", backward))}
+        if gain["fwd"] <= 0:
+            raise WaveformError(f"{forward.source}: no forward gain at {pole_hz / 1e9:.3g} GHz")
+        ratios.append(gain["bwd"] / gain["fwd"])
+        growth_ratios.append(backward_grows / grows)
+        figures[f"f_c{code}_ghz"] = pole_hz / 1e9
+        figures[f"growth_fwd_c{code}"] = grows
+        figures[f"growth_bwd_c{code}"] = backward_grows
+        figures[f"g_fwd_c{code}_ms"] = gain["fwd"]
+        figures[f"g_bwd_c{code}_ms"] = gain["bwd"]
+        if code == 0:
+            figures["g_pair_ms"] = gain["fwd"]
+            figures["c_amp_ff"] = float(np.interp(pole_hz, forward.time, forward["c_ff"]))
+            figures["g_up_ms"] = float(np.interp(pole_hz, forward.time, forward["g_up_ms"]))
+            figures["c_up_ff"] = float(np.interp(pole_hz, forward.time, forward["c_up_ff"]))
+            high = float(np.interp(BUFFER_HZ, forward.time, forward["c_buf_hi_ff"]))
+            low = float(np.interp(BUFFER_HZ, forward.time, forward["c_buf_lo_ff"]))
+            figures["c_buf_ff"] = 0.5 * (high + low)
+            figures["dc_buf_ff_per_v"] = (high - low) / BUFFER_STEP_V
+    figures["direction_ratio"] = max(ratios)
+    figures["growth_ratio"] = max(growth_ratios)
+    return figures
+
+
+BENCHES = {"tune": tune, "tune15": tune15, "pushing": pushing, "phase": phase, "power": power, "startup": startup, "reverse": reverse, "amp": amp}
 
 
 def main(argv):

@@ -57,8 +57,11 @@ def short_name(vector):
     return name
 
 
-def load(path):
-    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+def load(path, scale="time"):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames.
+
+    The scale column (time, or frequency for an AC table) becomes the set's time axis.
+    """
     path = Path(path)
     try:
         text = path.read_text()
@@ -68,9 +71,9 @@ def load(path):
     if len(lines) < 2:
         raise WaveformError(f"{path}: empty")
     header = [short_name(word) for word in lines[0].split()]
-    names = [name for name in header[1:] if name != "time"]
-    if header[0] != "time" or not names or len(set(names)) != len(names):
-        raise WaveformError(f"{path}: header is not time followed by unique vector names")
+    names = [name for name in header[1:] if name != scale]
+    if header[0] != scale or not names or len(set(names)) != len(names):
+        raise WaveformError(f"{path}: header is not {scale} followed by unique vector names")
     rows = [line.split() for line in lines[1:]]
     for number, row in enumerate(rows, start=2):
         if len(row) != len(header):
@@ -80,7 +83,7 @@ def load(path):
     except ValueError:
         raise WaveformError(f"{path}: a row is not numeric") from None
     for index, name in enumerate(header):
-        if name == "time" and not np.array_equal(table[:, index], table[:, 0]):
-            raise WaveformError(f"{path}: two different time columns")
-    columns = {name: table[:, index] for index, name in enumerate(header) if name != "time"}
+        if name == scale and not np.array_equal(table[:, index], table[:, 0]):
+            raise WaveformError(f"{path}: two different {scale} columns")
+    columns = {name: table[:, index] for index, name in enumerate(header) if name != scale}
     return Waveforms(table[:, 0], columns, str(path))

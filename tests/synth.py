@@ -13,9 +13,12 @@ def times(stop=3e-9, step=0.7e-12, seed=3):
 
 
 def ring(time, freq, sense=1, amplitude=0.5, swings=None, tap_offsets=None, second=0.0, second_phase=0.0,
-         tap_low=0.0, tap_high=SUPPLY):
-    """Columns of a ring rotating forward (sense 1), backward (-1) or standing (0)."""
-    omega = 2 * np.pi * freq * time
+         tap_low=0.0, tap_high=SUPPLY, drift=0.0, tau=0.5e-9):
+    """Columns of a ring rotating forward (sense 1), backward (-1) or standing (0).
+
+    Its frequency is freq + drift exp(-time / tau).
+    """
+    omega = 2 * np.pi * (freq * time + drift * tau * (1 - np.exp(-time / tau)))
     columns = {"vdd": np.full_like(time, SUPPLY)}
     for position in range(16):
         segment, conductor = position % 8, "p" if position < 8 else "n"

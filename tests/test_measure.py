@@ -90,3 +90,79 @@ def test_good_taps_count_swing_and_spacing():
     assert measure.good_taps(lows, highs, skewed, 1.2) == 7
     skewed[0] = 20.0  # tap 1 lags tap 0 by too little
     assert measure.good_taps(lows, highs, skewed, 1.2) == 6
+
+
+def chirp(time, drift, tau):
+    return np.cos(2 * np.pi * (14e9 * time + drift * tau * (1 - np.exp(-time / tau))))
+
+
+def test_settle_waits_for_two_agreeing_windows():
+    # Windows one ns apart differ by drift tau (1 - exp(-1/tau))^2 exp(-t/tau) / 1 ns, which
+    # falls below 2 MHz at 1.117 ns for 50 MHz and 0.5 ns.
+    time = times(stop=4e-9)
+    begin, first, second = measure.settle(time, chirp(time, 50e6, 0.5e-9))
+    assert begin == pytest.approx(1.2e-9, abs=1e-12)
+    assert first - second == pytest.approx(18.69e6 * np.exp(-2.4), rel=0.1)
+
+
+def test_settle_sees_a_falling_and_a_rising_chirp_alike():
+    time = times(stop=4e-9)
+    down = measure.settle(time, chirp(time, 50e6, 0.5e-9))[0]
+    up = measure.settle(time, chirp(time, -50e6, 0.5e-9))[0]
+    assert down == pytest.approx(up, abs=1e-12)
+
+
+def test_settle_at_once_on_a_steady_sine():
+    time = times(stop=3e-9)
+    begin, first, second = measure.settle(time, chirp(time, 0.0, 0.5e-9), start=0.3e-9)
+    assert begin == pytest.approx(0.3e-9)
+    assert first == pytest.approx(14e9, rel=1e-4)
+
+
+def test_settle_fails_on_a_ring_that_keeps_drifting():
+    time = times(stop=4e-9)
+    with pytest.raises(WaveformError, match="drifts"):
+        measure.settle(time, chirp(time, 200e6, 3e-9))
+
+
+def test_settle_fails_on_a_short_record():
+    time = times(stop=1.5e-9)
+    with pytest.raises(WaveformError, match="too short"):
+        measure.settle(time, chirp(time, 0.0, 0.5e-9))
+
+
+@pytest.mark.parametrize("sigma", [3.0e9, -1.5e9])
+def test_pole_of_a_single_resonance(sigma):
+    freq = np.linspace(10e9, 18e9, 81)
+    pole = sigma + 2j * np.pi * 13.2e9
+    s = 2j * np.pi * freq
+    response = (2e6 + 1e5j) / (s - pole) + 1e-5 * (1 + 0.5j) + 1e-15 * s
+    found = measure.pole(freq, response)
+    assert found.real == pytest.approx(sigma, rel=0.02)
+    assert found.imag / (2 * np.pi) == pytest.approx(13.2e9, rel=1e-3)
+
+
+def test_pole_picks_the_higher_of_two_peaks():
+    freq = np.linspace(10e9, 18e9, 161)
+    s = 2j * np.pi * freq
+    weak, strong = -1e9 + 2j * np.pi * 11e9, 2e9 + 2j * np.pi * 15e9
+    response = 1e6 / (s - weak) + 3e6 / (s - strong)
+    assert measure.pole(freq, response).imag / (2 * np.pi) == pytest.approx(15e9, rel=2e-3)
+    response = 1e6 / (s - weak) + 0.1e6 / (s - strong)
+    assert measure.pole(freq, response).imag / (2 * np.pi) == pytest.approx(11e9, rel=2e-3)
+
+
+def test_pole_fails_at_the_edge_of_the_sweep():
+    freq = np.linspace(10e9, 18e9, 81)
+    s = 2j * np.pi * freq
+    with pytest.raises(WaveformError, match="edge"):
+        measure.pole(freq, 1e6 / (s - (1e9 + 2j * np.pi * 17.9e9)))
+
+
+def test_pole_fails_on_a_garbled_response():
+    freq = np.linspace(10e9, 18e9, 81)
+    response = np.full(81, np.nan, dtype=complex)
+    with pytest.raises(WaveformError):
+        measure.pole(freq, response)
+    with pytest.raises(WaveformError):
+        measure.pole(freq[:5], response[:5])

@@ -12,8 +12,8 @@ def bench_folder(tmp_path, files):
     return tmp_path
 
 
-def rotating(freq, **options):
-    time = times()
+def rotating(freq, stop=3e-9, **options):
+    time = times(stop=stop)
     return {"time": time, **ring(time, freq, **options)}
 
 
@@ -144,3 +144,33 @@ def test_reverse_reports_the_direction(tmp_path, capsys):
     code, values = figures(capsys, "reverse", folder)
     assert code == 0
     assert values["forward_db"] < -40
+
+
+@pytest.mark.parametrize("slow_code", [0, 15])
+def test_tune_measures_after_settling_and_prints_the_worst_drift(tmp_path, capsys, slow_code):
+    files = {f"tune_c{code}.txt": rotating(freq, stop=4e-9) for code, freq in
+             ((0, 12.7e9), (7, 13.8e9), (8, 13.97e9), (15, 15.3e9))}
+    files[f"tune_c{slow_code}.txt"] = rotating([12.7e9, 15.3e9][slow_code == 15], stop=4e-9, drift=40e6)
+    code, values = figures(capsys, "tune", bench_folder(tmp_path, files))
+    # the drifting run keeps 10 MHz exp(-2.2) (1 - exp(-4)) of drift on average over 1.1 to 3.1 ns
+    residual = 1.1e-3 * np.array([slow_code == 0, slow_code == 15])
+    assert code == 0
+    assert values["f0_ghz"] == pytest.approx(12.7 + residual[0], abs=2e-4)
+    assert values["f15_ghz"] == pytest.approx(15.3 + residual[1], abs=2e-4)
+    assert values["settle_ns"] == pytest.approx(1.1, abs=0.051)
+    assert 0.5 < values["drift_mhz"] <= 2.0
+
+
+def test_tune_without_settling_gives_no_figure(tmp_path, capsys):
+    files = {f"tune_c{code}.txt": rotating(14e9) for code in (0, 7, 8, 15)}
+    files["tune_c8.txt"] = rotating(14e9, drift=300e6, tau=5e-9)
+    code, values = figures(capsys, "tune", bench_folder(tmp_path, files))
+    assert code == 1
+    assert values == {}
+
+
+def test_tune15_reads_code_15(tmp_path, capsys):
+    folder = bench_folder(tmp_path, {"tune_c15.txt": rotating(15.1e9)})
+    code, values = figures(capsys, "tune15", folder)
+    assert code == 0
+    assert values["f15_ghz"] == pytest.approx(15.1, abs=1e-3)
