@@ -7,8 +7,10 @@ SEGMENT_LEAVES := rtwo_amp rtwo_bank rtwo_buf
 CELLS := rtwo_seg rtwo_header rtwo_bias rtwo_detect
 CONFIG := signoff/rtwo.toml
 
-.PHONY: all cells netlists test demo plots clean
-all: cells
+.PHONY: all cells netlists test demo plots clean split crossings
+all: cells layout
+
+include layout/layout.mk
 
 # LEAF NETLISTS
 netlists: $(LEAVES:%=build/xschem/%.spice)
@@ -42,3 +44,22 @@ demo: cells
 # document plots from the last sign-off run
 plots:
 	$(PYTHON) -m rtwo.plots startup build/signoff/rtwo/spec/startup/tt/startup.txt doc/startup_tt.png
+
+# DESIGN RUNS
+# Longer than CI allows. Each writes its table into doc/ with the command that made it.
+JOBS ?= 4
+
+split: cells
+	$(PYTHON) -m rtwo.split netlists build/split
+	for corner in tt slow fast; do for variant in none bias buffers both; do \
+		echo "$$corner $$variant"; done; done | xargs -P $(JOBS) -n 2 sh -c \
+		'signoff sim records/split.toml $$1 --corner $$0 --schematic --out build/split/$$0/$$1 > build/split/$$0_$$1.log 2>&1'
+	$(PYTHON) -m rtwo.split report build/split > build/split/table.md
+	cat build/split/table.md
+
+crossings: cells
+	@mkdir -p build/crossings
+	for corner in ss_cold ss_hot ff_hot_low ff_cold_high ff_passives_wcs ss_passives_bcs; do \
+		for bench in amp bias buf detect leak tune; do echo "$$corner $$bench"; done; done | \
+		xargs -P $(JOBS) -n 2 sh -c \
+		'signoff sim records/crossings.toml $$1 --corner $$0 --schematic --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; tail -n 20 build/crossings/$$0_$$1.log'

@@ -118,6 +118,14 @@ def pushing(folder):
     return figures
 
 
+def split(folder):
+    """Signed pushing of one variant of the split, from its runs at vdd +/- 20 mV."""
+    high = settled(load(folder / "split_hi.txt"))
+    low = settled(load(folder / "split_lo.txt"))
+    return {"push_signed_mhz_per_v": (high["freq"] - low["freq"]) / PUSH_STEP_V / 1e6,
+            **worst_settling([high, low])}
+
+
 def phase(folder):
     state = settled(load(folder / "phase.txt"))
     figures = {"spacing_err_deg": state["spacing_err"], "f_ghz": state["freq"] / 1e9, **worst_settling([state])}
@@ -207,7 +215,7 @@ def amp(folder):
     return figures
 
 
-BENCHES = {"tune": tune, "tune15": tune15, "pushing": pushing, "phase": phase, "power": power, "startup": startup, "reverse": reverse, "amp": amp}
+BENCHES = {"tune": tune, "tune15": tune15, "pushing": pushing, "phase": phase, "power": power, "startup": startup, "reverse": reverse, "amp": amp, "split": split}
 
 
 def main(argv):
