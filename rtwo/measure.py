@@ -93,6 +93,41 @@ def theta2(time, values, freq):
     return float(wrap(np.degrees(np.angle(second) - 2 * np.angle(first))))
 
 
+def envelope(time, values, width=0.1e-9):
+    """Peak-to-peak of values in consecutive windows of the given width, at their centres."""
+    edges = np.arange(time[0], time[-1] - width / 2, width)
+    centres, spans = [], []
+    for start in edges:
+        keep = (time >= start) & (time < start + width)
+        if np.count_nonzero(keep) >= 4:
+            centres.append(start + width / 2)
+            spans.append(np.ptp(values[keep]))
+    if len(spans) < 4:
+        raise WaveformError("record too short for an envelope")
+    return np.array(centres), np.array(spans)
+
+
+def growth_rate(time, values, low=0.03, high=0.3, width=0.1e-9):
+    """Growth of an oscillation in nepers per second, between low and high of its final envelope.
+
+    Both levels are taken where the envelope first rises through them after its last dip below low.
+    """
+    centres, spans = envelope(time, values, width)
+    final = np.median(spans[-5:])
+    below = np.flatnonzero(spans < low * final)
+    if below.size == 0:
+        raise WaveformError("the envelope never lies below the lower level")
+    after = np.arange(below[-1] + 1, spans.size)
+    above_low = after[spans[after] >= low * final]
+    above_high = after[spans[after] >= high * final]
+    if above_low.size == 0 or above_high.size == 0:
+        raise WaveformError("the envelope does not grow through both levels")
+    first, second = centres[above_low[0]], centres[above_high[0]]
+    if second <= first:
+        raise WaveformError("the envelope jumps past both levels within one window")
+    return float(np.log(spans[above_high[0]] / spans[above_low[0]]) / (second - first))
+
+
 def pole(freq, response, span=6):
     """Complex pole (1/s) of the resonance that dominates a small-signal response.
 

@@ -156,8 +156,14 @@ def startup(folder):
     if len(nodes) != RING_NODES:
         raise WaveformError(f"{waves.source}: {len(nodes)} ring nodes, expected {RING_NODES}")
     state = ring_state(waves, ready[0], ready[0] + 1e-9)
+    released = waves.window(enable[0], waves.time[-1])
+    growth = measure.growth_rate(released.time, released["a0p"] - released["a0n"])
+    at_trip = np.ptp(waves.window(ready[0] - 0.2e-9, ready[0])["a0p"])
+    steady = np.ptp(waves.window(waves.time[-1] - 0.5e-9, waves.time[-1])["a0p"])
     return {
         "t_ready_ns": (ready[0] - enable[0]) * 1e9,
+        "growth_np_per_ns": growth / 1e9,
+        "trip_fraction": float(at_trip / steady),
         "vpp_min_v": float(min(np.ptp(after[name]) for name in nodes)),
         "good_taps": state["good_taps"],
         "forward_db": state["forward_db"],
@@ -209,7 +215,8 @@ def amp(folder):
             high = float(np.interp(BUFFER_HZ, forward.time, forward["c_buf_hi_ff"]))
             low = float(np.interp(BUFFER_HZ, forward.time, forward["c_buf_lo_ff"]))
             figures["c_buf_ff"] = 0.5 * (high + low)
-            figures["dc_buf_ff_per_v"] = (high - low) / BUFFER_STEP_V
+            figures["dc_buf_signed_ff_per_v"] = (high - low) / BUFFER_STEP_V
+            figures["dc_buf_ff_per_v"] = abs(high - low) / BUFFER_STEP_V
     figures["direction_ratio"] = max(ratios)
     figures["growth_ratio"] = max(growth_ratios)
     return figures

@@ -13,10 +13,11 @@ def times(stop=3e-9, step=0.7e-12, seed=3):
 
 
 def ring(time, freq, sense=1, amplitude=0.5, swings=None, tap_offsets=None, second=0.0, second_phase=0.0,
-         tap_low=0.0, tap_high=SUPPLY, drift=0.0, tau=0.5e-9):
+         tap_low=0.0, tap_high=SUPPLY, drift=0.0, tau=0.5e-9, grow=None):
     """Columns of a ring rotating forward (sense 1), backward (-1) or standing (0).
 
-    Its frequency is freq + drift exp(-time / tau).
+    Its frequency is freq + drift exp(-time / tau), and grow, where given, scales every node's
+    swing over time.
     """
     omega = 2 * np.pi * (freq * time + drift * tau * (1 - np.exp(-time / tau)))
     columns = {"vdd": np.full_like(time, SUPPLY)}
@@ -29,7 +30,8 @@ def ring(time, freq, sense=1, amplitude=0.5, swings=None, tap_offsets=None, seco
         else:
             wave = np.cos(omega - sense * lag)
         harmonic = second * np.cos(2 * (omega - sense * lag) + second_phase)
-        columns[f"a{segment}{conductor}"] = 0.6 + scale * wave + harmonic
+        envelope = 1.0 if grow is None else grow
+        columns[f"a{segment}{conductor}"] = 0.6 + envelope * (scale * wave + harmonic)
     offsets = np.zeros(8) if tap_offsets is None else np.radians(tap_offsets)
     for tap in range(8):
         phase = omega - sense * np.pi * tap / 4 - offsets[tap]

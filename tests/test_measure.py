@@ -166,3 +166,17 @@ def test_pole_fails_on_a_garbled_response():
         measure.pole(freq, response)
     with pytest.raises(WaveformError):
         measure.pole(freq[:5], response[:5])
+
+
+@pytest.mark.parametrize("rate", [2e9, 5e9])
+def test_growth_rate_of_a_known_exponential(rate):
+    time = times(stop=8e-9)
+    amplitude = np.minimum(1e-4 * np.exp(rate * time), 0.4)
+    wave = amplitude * np.sin(2 * np.pi * 13e9 * time)
+    assert measure.growth_rate(time, wave) == pytest.approx(rate, rel=0.1)
+
+
+def test_growth_rate_fails_without_growth():
+    time = times(stop=4e-9)
+    with pytest.raises(WaveformError):
+        measure.growth_rate(time, 0.4 * np.sin(2 * np.pi * 13e9 * time))

@@ -99,9 +99,10 @@ def test_power_from_supply_product(tmp_path, capsys):
     assert values["p_mw"] == pytest.approx(18.0, rel=0.01)
 
 
-def startup_table(swings, ready_at=6e-9):
+def startup_table(swings, ready_at=6e-9, rate=3e9):
     time = times(stop=9e-9)
-    table = {"time": time, **ring(time, 13e9, swings=swings)}
+    grow = np.minimum(1e-3 * np.exp(rate * np.clip(time - 0.2e-9, 0, None)), 1.0)
+    table = {"time": time, **ring(time, 13e9, swings=swings, grow=grow)}
     table["en"] = SUPPLY * (time > 0.2e-9)
     table["ready"] = SUPPLY * (time > ready_at)
     for segment in range(8):
@@ -119,6 +120,8 @@ def test_startup_finds_the_weakest_node(tmp_path, capsys, weak):
     code, values = figures(capsys, "startup", folder)
     assert code == 0
     assert values["t_ready_ns"] == pytest.approx(5.8, abs=0.01)
+    assert values["growth_np_per_ns"] == pytest.approx(3.0, rel=0.1)
+    assert values["trip_fraction"] == pytest.approx(1.0, rel=0.01)
     assert values["good_taps"] == 8
     assert values["swing_spread"] == pytest.approx(0.5 / 0.35, rel=0.01)
     line = 2 * 0.5 * 0.9 if weak >= 8 else 2 * 0.35 * 0.9
@@ -174,3 +177,67 @@ def test_tune15_reads_code_15(tmp_path, capsys):
     code, values = figures(capsys, "tune15", folder)
     assert code == 0
     assert values["f15_ghz"] == pytest.approx(15.1, abs=1e-3)
+
+
+def test_startup_trip_fraction_while_growing(tmp_path, capsys):
+    # At 2.2 ns the swing is exp(3 x 2.0) / 1000 = 0.40 of its final value.
+    folder = bench_folder(tmp_path, {"startup.txt": startup_table(np.full(16, 0.5), ready_at=2.2e-9)})
+    code, values = figures(capsys, "startup", folder)
+    assert code == 0
+    assert 0.33 < values["trip_fraction"] < 0.41
+
+
+def amp_table(path, pole_ghz, growth, gain_ms, buf_hi=22.02, buf_lo=21.98):
+    freq = np.linspace(6e9, 18e9, 121)
+    s = 2j * np.pi * freq
+    wave = 1e6 / (s - (growth * 1e9 + 2j * np.pi * pole_ghz * 1e9))
+    columns = {"g_ms": np.full(121, gain_ms), "c_ff": np.full(121, 3.0), "g_up_ms": np.full(121, 1.1),
+               "c_up_ff": np.full(121, 40.0), "c_buf_hi_ff": np.full(121, buf_hi),
+               "c_buf_lo_ff": np.full(121, buf_lo), "wave_re": wave.real, "wave_im": wave.imag}
+    with open(path, "w") as stream:
+        stream.write(" frequency " + " ".join(columns) + "\n")
+        for index, value in enumerate(freq):
+            stream.write(f" {value:.10e} " + " ".join(f"{columns[name][index]:.10e}" for name in columns) + "\n")
+
+
+def amp_folder(tmp_path, backward_gain, backward_growth):
+    amp_table(tmp_path / "amp_c0_fwd.txt", 12.6, 4.0, 4.0)
+    amp_table(tmp_path / "amp_c0_bwd.txt", 10.0, backward_growth[0], backward_gain[0])
+    amp_table(tmp_path / "amp_c15_fwd.txt", 15.2, 8.0, 5.0)
+    amp_table(tmp_path / "amp_c15_bwd.txt", 11.0, backward_growth[1], backward_gain[1])
+    return tmp_path
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_amp_picks_the_worse_code(tmp_path, capsys, order):
+    gains = [(1.2, 2.0), (1.6, 1.5)][order]
+    growths = [(0.4, 3.2), (2.0, 0.8)][order]
+    code, values = figures(capsys, "amp", amp_folder(tmp_path, gains, growths))
+    assert code == 0
+    assert values["growth_fwd_c0"] == pytest.approx(4.0, rel=0.02)
+    assert values["f_c15_ghz"] == pytest.approx(15.2, rel=1e-3)
+    assert values["direction_ratio"] == pytest.approx([0.4, 0.4][order], rel=0.01)
+    assert values["growth_ratio"] == pytest.approx([0.4, 0.5][order], rel=0.03)
+    assert values["dc_buf_ff_per_v"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_amp_buffer_capacitance_magnitude_and_sign(tmp_path, capsys):
+    folder = amp_folder(tmp_path, (1.0, 1.0), (0.1, 0.1))
+    amp_table(folder / "amp_c0_fwd.txt", 12.6, 4.0, 4.0, buf_hi=21.9, buf_lo=22.0)
+    code, values = figures(capsys, "amp", folder)
+    assert values["dc_buf_ff_per_v"] == pytest.approx(2.5, rel=0.01)
+    assert values["dc_buf_signed_ff_per_v"] == pytest.approx(-2.5, rel=0.01)
+
+
+def test_amp_fails_when_the_forward_wave_decays(tmp_path, capsys):
+    folder = amp_folder(tmp_path, (1.0, 1.0), (0.1, 0.1))
+    amp_table(folder / "amp_c15_fwd.txt", 15.2, -1.0, 5.0)
+    code, values = figures(capsys, "amp", folder)
+    assert code == 1
+    assert values == {}
+
+
+def test_amp_fails_on_a_missing_table(tmp_path, capsys):
+    folder = amp_folder(tmp_path, (1.0, 1.0), (0.1, 0.1))
+    (folder / "amp_c15_bwd.txt").unlink()
+    assert figures(capsys, "amp", folder)[0] == 1

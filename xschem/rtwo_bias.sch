@@ -7,21 +7,132 @@ E {}
 C {iopin.sym} -500 -200 0 0 {name=p1 lab=vddr}
 C {opin.sym} -500 -160 0 0 {name=p2 lab=vbn}
 C {iopin.sym} -500 -120 0 0 {name=p3 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R1 w=1u l=52u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -130 0 0 {name=l4 lab=vddr}
-C {lab_pin.sym} 0 -70 0 0 {name=l5 lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 0 {name=l6 lab=vbn}
-C {lab_pin.sym} 180 0 0 0 {name=l7 lab=vbn}
-C {lab_pin.sym} 220 30 0 0 {name=l8 lab=vss}
-C {lab_pin.sym} 220 0 0 0 {name=l9 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1 model=cap_cmim w=46u l=46u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 0 {name=l10 lab=vddr}
-C {lab_pin.sym} 400 30 0 0 {name=l11 lab=vbn}
-T {13.5 kOhm, 33 uA at tt. rppd for its} 40 -130 0 0 0.15 0.15 {}
-T {small spread over corners and temperature.} 40 -115 0 0 0.15 0.15 {}
-T {One finger of the amplifier NMOS,} 160 50 0 0 0.15 0.15 {}
-T {1:18 to each pair device, 1:8 to each steering device} 160 65 0 0 0.15 0.15 {}
-T {3.2 pF to vddr. The supply ramp charges the} 420 -40 0 0 0.15 0.15 {}
-T {coupling caps of eight amplifiers through it,} 420 -25 0 0 0.15 0.15 {}
-T {which the replica current alone would take tens of ns to do.} 420 -10 0 0 0.15 0.15 {}
+T {CONSTANT-GM CORE} 0 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.25u w=5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vddr}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pg}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=na}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vddr}
+T {33 uA into the twin. MP1, MP2 and MP3 all see} -40 50 0 0 0.15 0.15 {}
+T {vddr minus a replica Vgs, so their length} -40 65 0 0 0.15 0.15 {}
+T {modulation cancels and L can stay short.} -40 80 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP2 l=0.25u w=5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=vddr}
+C {lab_pin.sym} 380 0 0 0 {name=l6 lab=pg}
+C {lab_pin.sym} 420 30 0 0 {name=l7 lab=nb}
+C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vddr}
+T {Matched to MP1, four fingers each.} 360 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l9 lab=na}
+C {lab_pin.sym} -20 300 0 0 {name=l10 lab=na}
+C {lab_pin.sym} 20 330 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 20 300 0 0 {name=l12 lab=vss}
+T {Twin of the replica finger. Its gate na} -40 350 0 0 0.15 0.15 {}
+T {is what vbn is regulated to.} -40 365 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MN2 l=0.13u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 270 0 0 {name=l13 lab=nb}
+C {lab_pin.sym} 380 300 0 0 {name=l14 lab=nb}
+C {lab_pin.sym} 420 330 0 0 {name=l15 lab=ns}
+C {lab_pin.sym} 420 300 0 0 {name=l16 lab=vss}
+T {Four replica fingers, K = 4.} 360 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 420 500 0 0 {name=RS w=1u l=16.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 470 0 0 {name=l17 lab=ns}
+C {lab_pin.sym} 420 530 0 0 {name=l18 lab=vss}
+T {About 4.4 kOhm sets 33 uA at tt. rppd} 380 550 0 0 0.15 0.15 {}
+T {for its small spread over corners.} 380 565 0 0 0.15 0.15 {}
+T {CORE AMPLIFIER} 800 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MA1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 270 0 0 {name=l19 lab=oa}
+C {lab_pin.sym} 780 300 0 0 {name=l20 lab=nb}
+C {lab_pin.sym} 820 330 0 0 {name=l21 lab=ta}
+C {lab_pin.sym} 820 300 0 0 {name=l22 lab=vss}
+T {Holds nb equal to na, so MP1 and MP2 have} 760 350 0 0 0.15 0.15 {}
+T {equal drains at every supply.} 760 365 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=MB1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 270 0 0 {name=l23 lab=pg}
+C {lab_pin.sym} 1080 300 0 0 {name=l24 lab=na}
+C {lab_pin.sym} 1120 330 0 0 {name=l25 lab=ta}
+C {lab_pin.sym} 1120 300 0 0 {name=l26 lab=vss}
+T {Small pair keeps na and nb fast.} 1060 350 0 0 0.15 0.15 {}
+T {Wider pairs made the core ring.} 1060 365 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=ML1 l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l27 lab=vddr}
+C {lab_pin.sym} 780 0 0 0 {name=l28 lab=oa}
+C {lab_pin.sym} 820 30 0 0 {name=l29 lab=oa}
+C {lab_pin.sym} 820 0 0 0 {name=l30 lab=vddr}
+T {Load density close to MP1 keeps oa near pg.} 760 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=ML2 l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -30 0 0 {name=l31 lab=vddr}
+C {lab_pin.sym} 1080 0 0 0 {name=l32 lab=oa}
+C {lab_pin.sym} 1120 30 0 0 {name=l33 lab=pg}
+C {lab_pin.sym} 1120 0 0 0 {name=l34 lab=vddr}
+T {Matched to ML1.} 1060 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 550 0 0 {name=MT1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 970 520 0 0 {name=l35 lab=ta}
+C {lab_pin.sym} 930 550 0 0 {name=l36 lab=bt}
+C {lab_pin.sym} 970 580 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} 970 550 0 0 {name=l38 lab=vss}
+T {About 21 uA at tt.} 910 600 0 0 0.15 0.15 {}
+T {TAIL BIAS} 1500 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPB l=0.25u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=l39 lab=vddr}
+C {lab_pin.sym} 1480 0 0 0 {name=l40 lab=pg}
+C {lab_pin.sym} 1520 30 0 0 {name=l41 lab=bt}
+C {lab_pin.sym} 1520 0 0 0 {name=l42 lab=vddr}
+T {One core finger, 8 uA. Tails follow the} 1460 50 0 0 0.15 0.15 {}
+T {reference, not vddr, so the amplifier} 1460 65 0 0 0.15 0.15 {}
+T {offsets do not move with the supply.} 1460 80 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1800 0 0 0 {name=RB w=0.5u l=100u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -30 0 0 {name=l43 lab=vddr}
+C {lab_pin.sym} 1800 30 0 0 {name=l44 lab=bt}
+T {About 2.5 uA, keeps the tails alive} 1760 50 0 0 0.15 0.15 {}
+T {while the core is still off.} 1760 65 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MBD l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 270 0 0 {name=l45 lab=bt}
+C {lab_pin.sym} 1480 300 0 0 {name=l46 lab=bt}
+C {lab_pin.sym} 1520 330 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 1520 300 0 0 {name=l48 lab=vss}
+T {Tail reference diode.} 1460 350 0 0 0.15 0.15 {}
+T {REPLICA} 0 800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 950 0 0 {name=MP3 l=0.25u w=5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 920 0 0 {name=l49 lab=vddr}
+C {lab_pin.sym} -20 950 0 0 {name=l50 lab=pg}
+C {lab_pin.sym} 20 980 0 0 {name=l51 lab=vbn}
+C {lab_pin.sym} 20 950 0 0 {name=l52 lab=vddr}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1250 0 0 {name=MR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1220 0 0 {name=l53 lab=vbn}
+C {lab_pin.sym} -20 1250 0 0 {name=l54 lab=vbn}
+C {lab_pin.sym} 20 1280 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 20 1250 0 0 {name=l56 lab=vss}
+T {START-UP} 1500 800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 950 0 0 {name=MS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 920 0 0 {name=l85 lab=pg}
+C {lab_pin.sym} 1480 950 0 0 {name=l86 lab=su}
+C {lab_pin.sym} 1520 980 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} 1520 950 0 0 {name=l88 lab=vss}
+T {Pulls pg low while na is low.} 1460 1000 0 0 0.15 0.15 {}
+T {Off in operation, su near 5 mV.} 1460 1015 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1250 0 0 {name=MS2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1220 0 0 {name=l89 lab=su}
+C {lab_pin.sym} 1780 1250 0 0 {name=l90 lab=na}
+C {lab_pin.sym} 1820 1280 0 0 {name=l91 lab=vss}
+C {lab_pin.sym} 1820 1250 0 0 {name=l92 lab=vss}
+T {Releases su once na passes} 1760 1300 0 0 0.15 0.15 {}
+T {about 0.4 V at tt.} 1760 1315 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 950 0 0 {name=MS3 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 920 0 0 {name=l93 lab=vddr}
+C {lab_pin.sym} 1780 950 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 1820 980 0 0 {name=l95 lab=su}
+C {lab_pin.sym} 1820 950 0 0 {name=l96 lab=vddr}
+T {Weak pull-up, 1.7 uA at tt,} 1760 1000 0 0 0.15 0.15 {}
+T {for a slow supply ramp.} 1760 1015 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 950 0 0 {name=CS model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 920 0 0 {name=l97 lab=su}
+C {lab_pin.sym} 2100 980 0 0 {name=l98 lab=vddr}
+T {24 fF. Lifts su with a fast vddr} 2060 1000 0 0 0.15 0.15 {}
+T {edge before MS3 could.} 2060 1015 0 0 0.15 0.15 {}
+T {Matched to MP1, the whole replica current.} -40 1000 0 0 0.15 0.15 {}
+T {Its drain sits at vbn, close to na, so} -40 1015 0 0 0.15 0.15 {}
+T {MP1 and MP3 see the same drain voltage.} -40 1030 0 0 0.15 0.15 {}
+T {The replica finger. The amplifiers' PMOS-bias} -40 1300 0 0 0.15 0.15 {}
+T {mirrors are four such fingers each.} -40 1315 0 0 0.15 0.15 {}
