@@ -42,13 +42,23 @@ xbias_r ramp_vddr ramp_vbn 0 rtwo_bias
 xmon_r ramp_vbn 0 monitor
 
 * VBN LOADS
-* vbn drives the gate of each segment's PMOS-bias mirror, four replica fingers.
-.subckt ring_loads vbn vss
+* Each segment hangs on vbn the gate of its amplifier's PMOS-bias mirror and the NMOS gate
+* networks of its two tap buffers, 6.5 kOhm into 150 fF from the line.
+.subckt buffer_gate vbn line vss
+xr vbn gate vss rhigh w=0.5u l=2u m=1 b=0
+xc line gate cap_cmim w=10u l=10u m=1
+xm vss gate vss vss sg13_lv_nmos w=6u l=0.13u ng=6
+.ends
+.subckt ring_loads vbn line vss
 xm vss vbn vss vss sg13_lv_nmos w=2u l=0.13u ng=4
+x1 vbn line vss buffer_gate
+x2 vbn line vss buffer_gate
 .ends
 
 * SOFT START
-* Header released at 1 ns, with the eight segments' loads on vbn.
+* Header released at 1 ns, with the eight segments' loads on vbn. The line common mode comes
+* from vddr through an rppd divider (about 0.5 V and 90 ohm), so it rises with vddr as the
+* ring's does.
 vsoft soft_src 0 {vdd}
 rsoft soft_src soft_sl 0.2
 lsoft soft_sl soft_vdd 0.5n
@@ -57,14 +67,16 @@ ren en_src soft_en 50
 xhead_s soft_vdd soft_en soft_vddr 0 rtwo_header
 xbias_s soft_vddr soft_vbn 0 rtwo_bias
 xmon_s soft_vbn 0 monitor
-xl1 soft_vbn 0 ring_loads
-xl2 soft_vbn 0 ring_loads
-xl3 soft_vbn 0 ring_loads
-xl4 soft_vbn 0 ring_loads
-xl5 soft_vbn 0 ring_loads
-xl6 soft_vbn 0 ring_loads
-xl7 soft_vbn 0 ring_loads
-xl8 soft_vbn 0 ring_loads
+xtop soft_vddr line 0 rppd w=10u l=7u m=1 b=0
+xbot line 0 0 rppd w=10u l=5u m=1 b=0
+xl1 soft_vbn line 0 ring_loads
+xl2 soft_vbn line 0 ring_loads
+xl3 soft_vbn line 0 ring_loads
+xl4 soft_vbn line 0 ring_loads
+xl5 soft_vbn line 0 ring_loads
+xl6 soft_vbn line 0 ring_loads
+xl7 soft_vbn line 0 ring_loads
+xl8 soft_vbn line 0 ring_loads
 
 .control
 save v(soft_vddr) v(soft_vbn) i(v.xmon_s.vmon) i(vsoft) v(xnom.vbn) i(v.xnom.vsup)

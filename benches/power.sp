@@ -11,7 +11,7 @@ xb rtwo_bench vsup={vdd} code=8
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 3n
+tran 1p 4n
 let psup = -v(xb.nsup) * v.xb.vsup#branch
 wrdata power.txt all
 .endc

@@ -6,24 +6,29 @@ RTWO supply pushing at code 8, banks on their stubs and at the amplifiers
 .include benches/probes.spice
 
 .param step=0.02 place=0
+.csparam vdd_level={vdd}
 xb rtwo_bench vsup={vdd+step} code=8 bank_at_amp={place}
 
+* The comparison with amplifier-placed banks is a row at the typical corner only, so those two
+* runs are made only there.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 3n
+tran 1p 4n
 wrdata push_stub_hi.txt all
 alterparam step=-0.02
 reset
-tran 1p 3n
+tran 1p 4n
 wrdata push_stub_lo.txt all
-alterparam place=1
-reset
-tran 1p 3n
-wrdata push_amp_lo.txt all
-alterparam step=0.02
-reset
-tran 1p 3n
-wrdata push_amp_hi.txt all
+if abs(vdd_level - 1.2) < 0.001
+  alterparam place=1
+  reset
+  tran 1p 4n
+  wrdata push_amp_lo.txt all
+  alterparam step=0.02
+  reset
+  tran 1p 4n
+  wrdata push_amp_hi.txt all
+end
 .endc
 .end

@@ -12,7 +12,7 @@ xb rtwo_bench vsup={vdd} code=0 kick=2m sense=-1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 8n
+tran 1p 4n
 wrdata reverse.txt all
 .endc
 .end

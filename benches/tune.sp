@@ -12,19 +12,19 @@ xb rtwo_bench vsup={vdd} code={code}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 3n
+tran 1p 4n
 wrdata tune_c0.txt all
 alterparam code=7
 reset
-tran 1p 3n
+tran 1p 4n
 wrdata tune_c7.txt all
 alterparam code=8
 reset
-tran 1p 3n
+tran 1p 4n
 wrdata tune_c8.txt all
 alterparam code=15
 reset
-tran 1p 3n
+tran 1p 4n
 wrdata tune_c15.txt all
 .endc
 .end

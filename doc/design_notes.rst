@@ -1,14 +1,17 @@
 Design notes
 ============
 
-Each note keeps one failure met while building the first cut, with its cause and the fix taken.
-Every figure is from the schematic at the typical corner. A figure cited from "the sign-off run"
-comes from the committed design's ``signoff run signoff/rtwo.toml``. The others come from one-off
-ngspice runs of the whole ring with the power bench's deck, made at that step of the design and
-not kept, or from the amp bench where the note names it.
+Each note keeps one failure met in the design, with its cause and the fix taken. The first part
+covers the first cut, the second part the revision that closed the corners. Every figure is from
+the schematic. A figure cited from "the sign-off run" comes from the committed design's
+``signoff run signoff/rtwo.toml``. The others come from one-off ngspice runs of the whole ring at
+that step of the design, not kept, or from the bench that the note names.
+
+First cut
+---------
 
 Tap buffer stuck near a rail
-----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The first buffer was a DC-coupled inverter sized for a line common mode of 0.5 to 0.7 V. The
 amplifier's PMOS set the line at 0.39 V (tt) and 0.32 V (slow), so the inverter sat near its high
 rail and did not toggle. The buffer now takes the line on its PMOS gate directly and on its NMOS
@@ -16,7 +19,7 @@ gate through cap_cmim, with a rhigh from the output that biases the NMOS to carr
 The PMOS then idles at the amplifier's own current density, which tracks the line's common mode.
 
 Tap buffer short of the rails
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With 4 um devices the taps reached 0.03 to 0.93 V in the ring, below the 90 % of supply that a
 good tap needs, and no tap counted as good. A second inverter after it was tried. Its first stage
 then swung rail to rail, but the second stage either lost its duty cycle or could not drive the
@@ -24,13 +27,13 @@ mixer load at 14 GHz. Doubling the single stage (PMOS 8 um, NMOS 9 um) gave -0.0
 eight good taps. Its input capacitance is 23.4 fF into the mixer load (``c_buf_ff`` of the amp bench at tt), 11.7 fF differential for the two buffers of a segment.
 
 Unloaded dummies loaded the line unevenly
------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 An unloaded buffer shows about 3 fF more input capacitance than a loaded one, because its gain
 and so its Miller capacitance is higher. The odd segments' buffers now drive a copy of the mixer's
 LO input (``rtwo_dummy`` in ``rtwo_ring``), so every segment loads the line alike.
 
 Frequency low after the buffer change
--------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With 250 um segments the ring ran at 12.40, 13.52 and 14.75 GHz at codes 0, 8 and 15. The larger
 buffers then moved code 8 to 13.17 GHz. The segment was shortened to 225 um, which lowers the
 line's inductance by 10 % and its capacitance by a small part of the total. The sign-off run then
@@ -38,7 +41,7 @@ gave 12.91, 14.04 and 15.26 GHz at typical, and codes 0 and 15 within their limi
 fast.
 
 Steering does not turn a backward wave
---------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The steering transconductor gives 0.15 mS of gain to a forward wave and none to a backward one
 (amp bench at tt, ``g_steer_fwd_ms`` and ``g_steer_bwd_ms``).
 Started from a backward preset at code 0, the ring stayed backward (forward over backward
@@ -48,26 +51,82 @@ from noise. In a reduced ring with a lumped line, tripling the steering devices 
 either. This is open, and the ``reverse_recovery`` row stays on the pending list.
 
 Simulation slowed by noise breakpoints
---------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Every ring bench first carried the start-up noise sources at zero amplitude. Each trrandom step is
 a breakpoint, so a 1 ps step halved the mean time step and doubled the run time. The sources are
 now placed only when a bench asks for noise, and step every 5 ps at 1.3 uA rms, the same spectral
 density as before.
 
 Probes of segment 0
--------------------
+~~~~~~~~~~~~~~~~~~~
 Segment 0's amplifier nodes are pins of ``rtwo_ring``, so ngspice names them one level up
 (``xb.xtop.a0p``). A kick source written with the ring's own path made a new floating node, and
 the ring still started from the other fifteen. Every ring bench now fails when node a0p does not
 oscillate, because the frequency is read from it.
 
 Header leakage
---------------
+~~~~~~~~~~~~~~
 A low-voltage PMOS header wide enough for a 30 mV drop at slow leaks 14 to 60 uA at fast. The
 header is a thick-oxide sg13_hv_pmos of 19.2 mm, which leaks about 0.3 uA.
 
 Detector trip at the steady swing
----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With vref at 0.09 V the detector tripped at 0.73 Vpp, and the loaded ring settled at 0.73 Vpp at
 typical, so ready rose slowly and late. vref is now 0.065 V, which trips at 0.64 Vpp at typical
 and 0.58 Vpp at slow. The swing itself is short of the plan and is the first item for the corners.
+
+Second revision
+---------------
+
+Directional drive lost in its own lag
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first attempt kept the cross-coupled PMOS and drove the AC-coupled NMOS gates from two
+segments upstream through the first cut's 4.8 kOhm rppd lag. Into a 9 um gate that lag is about
+80 degrees and divides the signal by six, so the forward pair conductance fell to 0.85 mS at
+typical (amp bench of that step). Without the added resistor the route's own RC gave about 40
+degrees and a backward over forward ratio of 0.37, but the PMOS, which still set the line common
+mode at vddr minus its Vsg, left it at 0.37 V at slow. A 30 um PMOS lifted it only to 0.43 V and
+raised the pair capacitance to 50 fF. We now drive both devices of a side from the upstream node:
+the NMOS gate directly through the route, so at DC the Moebius line makes it a diode whose Vgs
+sets the common mode near half of vddr, and the PMOS gate through cap_cmim, biased from a local
+mirror of the bias current. The common mode at the operating point is 0.68, 0.72 and 0.64 V at
+tt, slow and fast, and settles near 0.57, 0.61 and 0.55 V once the ring oscillates.
+
+Route of the directional drive
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With both gates on a 0.2 um Metal3 route the lag passed 70 degrees and the backward wave took
+more gain than the forward one. A 1.5 um Metal5 route gave 0.31 to 0.34, and after the segment
+was shortened to 223 um the ratio at slow rose to 0.40, because the shorter route lags less and
+the cold route resistance is 16 % lower. The route is now 1.0 um wide, which gives 0.36 at slow
+and 0.33 at typical (amp bench, ``direction_ratio``).
+
+Tuning range eaten by the routes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Two-segment routes and the larger amplifier took the range: code 15 fell to 14.64 GHz at slow
+while code 0 stood at 13.30 GHz at fast. The bank unit grew from 2.16 to 2.4 um square with its
+switch from 9 to 11 um, so the on to off ratio and Q stay, and the segment shrank from 235 to
+223 um. Code 0 at fast then read 13.15 GHz and code 15 at slow 14.84 GHz.
+
+PMOS gates settled slowly
+~~~~~~~~~~~~~~~~~~~~~~~~~
+The PMOS gates follow the line's common mode through their 150 fF coupling capacitors and relax
+to the local bias through their resistors. With 7.7 kOhm and a one-finger bias mirror into 216 fF
+the start at slow waited about 4 ns for the common mode after vddr had settled, and every ring
+bench drifted by about 20 MHz per ns. With 3 kOhm, a four-finger mirror and 54 fF the drift at
+typical fell to 6 MHz per ns after 2 ns. A 1.5 kOhm resistor settled in 1 ns but its loss cut the
+swing at slow from 0.78 to 0.75 V.
+
+Bias regulator rang on its new load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The constant-gm bias was first built with a regulator whose 16 um pass device charged the 48
+coupling capacitors that the first amplifier hung on vbn. The new amplifier leaves only eight
+mirror gates there, and the regulator then overshot by 130 % at typical and settled in 7 ns; a
+1 pF capacitor on vbn made it ring longer. The regulator is gone: a fourth core mirror feeds the
+replica finger directly, at the same drain voltage as the core's own mirror. The bias bench then
+gives 0.08 % of current change over 40 mV at typical and settles in 3.7 ns.
+
+Print step
+~~~~~~~~~~
+A 2 ps print step took as many time points as 1 ps, because the truncation error sets the step,
+and the frequency moved by 14 MHz between the two. reltol 1e-3 saved 8 % of the points and moved
+the frequency by 3 MHz. Both stay at 1 ps and 1e-4.

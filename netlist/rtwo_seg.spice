@@ -3,8 +3,8 @@
 .subckt rtwo_seg ap an kp kn bp bn sp sn tp tn b0 b1 b2 b3 vddr vbn vss
 xamp ap an sp sn vddr vss vbn rtwo_amp
 xbank kp kn b0 b1 b2 b3 vddr vss rtwo_bank
-xbufp bp tp vddr vss rtwo_buf
-xbufn bn tn vddr vss rtwo_buf
+xbufp bp tp vddr vss vbn rtwo_buf
+xbufn bn tn vddr vss vbn rtwo_buf
 
 * local decap, 1.2 pF
 xdec1 vddr vss cap_cmim w=20u l=20u

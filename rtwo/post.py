@@ -98,8 +98,10 @@ def tune15(folder):
 
 
 def pushing(folder):
+    """Pushing with the banks on their stubs, and against amplifier-placed banks where those ran."""
     figures, push, proxy, states = {}, {}, {}, []
-    for place in ("stub", "amp"):
+    places = ("stub", "amp") if (folder / "push_amp_hi.txt").exists() else ("stub",)
+    for place in places:
         runs = {}
         for side in ("hi", "lo"):
             state = settled(load(folder / f"push_{place}_{side}.txt"))
@@ -111,9 +113,10 @@ def pushing(folder):
         proxy[place] = np.mean([abs(np.sin(np.radians(runs[side][1]))) for side in runs])
         figures[f"theta2_{place}_deg"] = float(np.mean([runs[side][1] for side in runs]))
     figures["push_mhz_per_v"] = push["stub"]
-    figures["push_amp_mhz_per_v"] = push["amp"]
-    figures["push_ratio"] = push["stub"] / push["amp"]
-    figures["proxy_ratio"] = proxy["stub"] / proxy["amp"]
+    if "amp" in push:
+        figures["push_amp_mhz_per_v"] = push["amp"]
+        figures["push_ratio"] = push["stub"] / push["amp"]
+        figures["proxy_ratio"] = proxy["stub"] / proxy["amp"]
     figures.update(worst_settling(states))
     return figures
 

@@ -241,3 +241,14 @@ def test_amp_fails_on_a_missing_table(tmp_path, capsys):
     folder = amp_folder(tmp_path, (1.0, 1.0), (0.1, 0.1))
     (folder / "amp_c15_bwd.txt").unlink()
     assert figures(capsys, "amp", folder)[0] == 1
+
+
+def test_pushing_without_amplifier_placed_runs(tmp_path, capsys):
+    folder = bench_folder(tmp_path, {
+        "push_stub_hi.txt": rotating(14.004e9),
+        "push_stub_lo.txt": rotating(13.996e9),
+    })
+    code, values = figures(capsys, "pushing", folder)
+    assert code == 0
+    assert values["push_mhz_per_v"] == pytest.approx(200, rel=0.02)
+    assert "push_ratio" not in values

@@ -12,12 +12,12 @@ C {iopin.sym} -700 -140 0 0 {name=p5 lab=vddr}
 C {iopin.sym} -700 -100 0 0 {name=p6 lab=vss}
 C {ipin.sym} -700 -60 0 0 {name=p7 lab=vbn}
 T {CONDUCTOR P} -300 -420 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -50 0 0 {name=MN1 l=0.13u w=24u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -50 0 0 {name=MN1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -80 0 0 {name=l1 lab=p}
 C {lab_pin.sym} 180 -50 0 0 {name=l2 lab=sn}
 C {lab_pin.sym} 220 -20 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 220 -50 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -250 0 0 {name=MP1 l=0.13u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -250 0 0 {name=MP1 l=0.13u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -280 0 0 {name=l5 lab=vddr}
 C {lab_pin.sym} 180 -250 0 0 {name=l6 lab=gate_p}
 C {lab_pin.sym} 220 -220 0 0 {name=l7 lab=p}
@@ -37,12 +37,12 @@ T {Vgs sets the line common mode near vddr/2.} 260 -60 0 0 0.15 0.15 {}
 T {150 fF, about 5x the PMOS gate} -60 -200 0 0 0.15 0.15 {}
 T {3 kOhm, settles the gate in 0.5 ns} -210 -200 0 0 0.15 0.15 {}
 T {CONDUCTOR N} 700 -420 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -50 0 0 {name=MN2 l=0.13u w=24u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -50 0 0 {name=MN2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -80 0 0 {name=l13 lab=n}
 C {lab_pin.sym} 1180 -50 0 0 {name=l14 lab=sp}
 C {lab_pin.sym} 1220 -20 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1220 -50 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -250 0 0 {name=MP2 l=0.13u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -250 0 0 {name=MP2 l=0.13u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -280 0 0 {name=l17 lab=vddr}
 C {lab_pin.sym} 1180 -250 0 0 {name=l18 lab=gate_n}
 C {lab_pin.sym} 1220 -220 0 0 {name=l19 lab=n}

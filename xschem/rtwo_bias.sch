@@ -93,17 +93,72 @@ C {lab_pin.sym} 1480 300 0 0 {name=l46 lab=bt}
 C {lab_pin.sym} 1520 330 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1520 300 0 0 {name=l48 lab=vss}
 T {Tail reference diode.} 1460 350 0 0 0.15 0.15 {}
-T {REPLICA} 0 800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 950 0 0 {name=MP3 l=0.25u w=5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {VBN REGULATOR AND REPLICA} 0 800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 950 0 0 {name=MP3 l=0.25u w=3.75u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 920 0 0 {name=l49 lab=vddr}
 C {lab_pin.sym} -20 950 0 0 {name=l50 lab=pg}
 C {lab_pin.sym} 20 980 0 0 {name=l51 lab=vbn}
 C {lab_pin.sym} 20 950 0 0 {name=l52 lab=vddr}
+T {Three core fingers, 25 uA, three quarters} -40 1000 0 0 0.15 0.15 {}
+T {of the replica current. MH gives the rest,} -40 1015 0 0 0.15 0.15 {}
+T {so it never cuts off.} -40 1030 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1250 0 0 {name=MR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1220 0 0 {name=l53 lab=vbn}
 C {lab_pin.sym} -20 1250 0 0 {name=l54 lab=vbn}
 C {lab_pin.sym} 20 1280 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 20 1250 0 0 {name=l56 lab=vss}
+T {The replica finger. Amplifier devices 1:18,} -40 1300 0 0 0.15 0.15 {}
+T {steering devices 1:8, to this finger.} -40 1315 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1250 0 0 {name=MK l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1220 0 0 {name=l57 lab=vbn}
+C {lab_pin.sym} 380 1250 0 0 {name=l58 lab=na}
+C {lab_pin.sym} 420 1280 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 420 1250 0 0 {name=l60 lab=vss}
+T {Two replica fingers at na, 66 uA. Sets the} 360 1300 0 0 0.15 0.15 {}
+T {current MH must carry to its balance value,} 360 1315 0 0 0.15 0.15 {}
+T {so vbn has no offset from na at any corner.} 360 1330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 950 0 0 {name=MH l=0.25u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 920 0 0 {name=l61 lab=vddr}
+C {lab_pin.sym} 380 950 0 0 {name=l62 lab=hg}
+C {lab_pin.sym} 420 980 0 0 {name=l63 lab=vbn}
+C {lab_pin.sym} 420 950 0 0 {name=l64 lab=vddr}
+T {Charges the 48 AC-coupled gates, up to} 360 1000 0 0 0.15 0.15 {}
+T {about 1 mA. 16:5 to ML3, so it carries} 360 1015 0 0 0.15 0.15 {}
+T {74 uA, MK plus the MP3 shortfall, when hg} 360 1030 0 0 0.15 0.15 {}
+T {equals ob.} 360 1045 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 950 0 0 {name=ML3 l=0.25u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 920 0 0 {name=l65 lab=vddr}
+C {lab_pin.sym} 780 950 0 0 {name=l66 lab=ob}
+C {lab_pin.sym} 820 980 0 0 {name=l67 lab=ob}
+C {lab_pin.sym} 820 950 0 0 {name=l68 lab=vddr}
+T {Same L and finger as MH, so the ratio} 760 1000 0 0 0.15 0.15 {}
+T {and the zero offset hold over corners.} 760 1015 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 950 0 0 {name=ML4 l=0.25u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 920 0 0 {name=l69 lab=vddr}
+C {lab_pin.sym} 1080 950 0 0 {name=l70 lab=ob}
+C {lab_pin.sym} 1120 980 0 0 {name=l71 lab=hg}
+C {lab_pin.sym} 1120 950 0 0 {name=l72 lab=vddr}
+T {Matched to ML3.} 1060 1000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=MA2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1220 0 0 {name=l73 lab=ob}
+C {lab_pin.sym} 780 1250 0 0 {name=l74 lab=vbn}
+C {lab_pin.sym} 820 1280 0 0 {name=l75 lab=tb}
+C {lab_pin.sym} 820 1250 0 0 {name=l76 lab=vss}
+T {Wide pair for gm, so hg follows} 760 1300 0 0 0.15 0.15 {}
+T {the falling gate current without} 760 1315 0 0 0.15 0.15 {}
+T {overshoot.} 760 1330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1250 0 0 {name=MB2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1220 0 0 {name=l77 lab=hg}
+C {lab_pin.sym} 1080 1250 0 0 {name=l78 lab=na}
+C {lab_pin.sym} 1120 1280 0 0 {name=l79 lab=tb}
+C {lab_pin.sym} 1120 1250 0 0 {name=l80 lab=vss}
+T {Matched to MA2.} 1060 1300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 1500 0 0 {name=MT2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 970 1470 0 0 {name=l81 lab=tb}
+C {lab_pin.sym} 930 1500 0 0 {name=l82 lab=bt}
+C {lab_pin.sym} 970 1530 0 0 {name=l83 lab=vss}
+C {lab_pin.sym} 970 1500 0 0 {name=l84 lab=vss}
+T {About 46 uA at tt.} 910 1550 0 0 0.15 0.15 {}
 T {START-UP} 1500 800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 950 0 0 {name=MS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 920 0 0 {name=l85 lab=pg}
@@ -131,8 +186,3 @@ C {lab_pin.sym} 2100 920 0 0 {name=l97 lab=su}
 C {lab_pin.sym} 2100 980 0 0 {name=l98 lab=vddr}
 T {24 fF. Lifts su with a fast vddr} 2060 1000 0 0 0.15 0.15 {}
 T {edge before MS3 could.} 2060 1015 0 0 0.15 0.15 {}
-T {Matched to MP1, the whole replica current.} -40 1000 0 0 0.15 0.15 {}
-T {Its drain sits at vbn, close to na, so} -40 1015 0 0 0.15 0.15 {}
-T {MP1 and MP3 see the same drain voltage.} -40 1030 0 0 0.15 0.15 {}
-T {The replica finger. The amplifiers' PMOS-bias} -40 1300 0 0 0.15 0.15 {}
-T {mirrors are four such fingers each.} -40 1315 0 0 0.15 0.15 {}

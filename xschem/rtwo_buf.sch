@@ -8,55 +8,37 @@ C {ipin.sym} -700 -200 0 0 {name=p1 lab=in}
 C {opin.sym} -700 -160 0 0 {name=p2 lab=out}
 C {iopin.sym} -700 -120 0 0 {name=p3 lab=vddr}
 C {iopin.sym} -700 -80 0 0 {name=p4 lab=vss}
+C {ipin.sym} -700 -40 0 0 {name=p5 lab=vbn}
 T {INPUT COUPLING} -420 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} -300 0 0 0 {name=C1 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 0 0 0 {name=Cn model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -30 0 0 {name=l1 lab=in}
-C {lab_pin.sym} -300 30 0 0 {name=l2 lab=gate}
-C {sg13g2_pr/cap_cpara.sym} -420 0 0 0 {name=C2 model=cparasitic C=2.9f spiceprefix=X}
-C {lab_pin.sym} -420 -30 0 0 {name=l3 lab=gate}
-C {lab_pin.sym} -420 30 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/rhigh.sym} -160 0 0 0 {name=R1 w=0.5u l=4u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -160 -30 0 0 {name=l5 lab=out}
-C {lab_pin.sym} -160 30 0 0 {name=l6 lab=gate}
-T {180 fF, bottom plate on the gate side.} -330 60 0 0 0.15 0.15 {}
-T {Passes about 90 % of the line swing to M2.} -330 75 0 0 0.15 0.15 {}
-T {Metal5 plate to substrate,} -470 60 0 0 0.15 0.15 {}
-T {0.02 fF/um2 plus fringe} -470 75 0 0 0.15 0.15 {}
-T {13 kOhm. The gate settles within 1.6 ns} -190 100 0 0 0.15 0.15 {}
-T {of vddr or of the line swing starting.} -190 115 0 0 0.15 0.15 {}
-T {OUTPUT INVERTER} 60 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -120 0 0 {name=M1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -150 0 0 {name=l7 lab=vddr}
-C {lab_pin.sym} 80 -120 0 0 {name=l8 lab=in}
-C {lab_pin.sym} 120 -90 0 0 {name=l9 lab=out}
-C {lab_pin.sym} 120 -120 0 0 {name=l10 lab=vddr}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M2 l=0.13u w=9u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 30 0 0 {name=l11 lab=out}
-C {lab_pin.sym} 80 60 0 0 {name=l12 lab=gate}
-C {lab_pin.sym} 120 90 0 0 {name=l13 lab=vss}
-C {lab_pin.sym} 120 60 0 0 {name=l14 lab=vss}
-T {Gate DC-coupled to the line, which sits at vddr minus an amplifier} 170 -170 0 0 0.15 0.15 {}
-T {PMOS Vsg, so M1 idles at the amplifier current density. A self-biased} 170 -155 0 0 0.15 0.15 {}
-T {inverter has almost no overdrive at slow and cannot follow 15 GHz.} 170 -140 0 0 0.15 0.15 {}
-T {Drive falls once the line common mode rises above 0.5 V.} 170 -120 0 0 0.15 0.15 {}
-T {8 um in all with M3 to M5.} 170 -100 0 0 0.15 0.15 {}
-T {AC-coupled and self-biased to carry the M1 current.} 170 40 0 0 0.15 0.15 {}
-T {M1 and M2 are the smallest that reach 90 % of vddr} 170 55 0 0 0.15 0.15 {}
-T {into the mixer load at tt. The output is inverted.} 170 70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -120 0 0 {name=M3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -150 0 0 {name=l32 lab=vddr}
-C {lab_pin.sym} 680 -120 0 0 {name=l33 lab=in}
-C {lab_pin.sym} 720 -90 0 0 {name=l34 lab=out}
-C {lab_pin.sym} 720 -120 0 0 {name=l35 lab=vddr}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -120 0 0 {name=M4 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -150 0 0 {name=l36 lab=vddr}
-C {lab_pin.sym} 880 -120 0 0 {name=l37 lab=in}
-C {lab_pin.sym} 920 -90 0 0 {name=l38 lab=out}
-C {lab_pin.sym} 920 -120 0 0 {name=l39 lab=vddr}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -120 0 0 {name=M5 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -150 0 0 {name=l40 lab=vddr}
-C {lab_pin.sym} 1080 -120 0 0 {name=l41 lab=in}
-C {lab_pin.sym} 1120 -90 0 0 {name=l42 lab=out}
-C {lab_pin.sym} 1120 -120 0 0 {name=l43 lab=vddr}
-T {M1, M3, M4 and M5 are drawn as four devices, because the kit draws one} 700 -200 0 0 0.15 0.15 {}
-T {length error a device and that error sets the delay mismatch.} 700 -185 0 0 0.15 0.15 {}
+C {lab_pin.sym} -300 30 0 0 {name=l2 lab=gn}
+C {sg13g2_pr/rhigh.sym} -160 0 0 0 {name=Rn w=0.5u l=2u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -160 -30 0 0 {name=l3 lab=vbn}
+C {lab_pin.sym} -160 30 0 0 {name=l4 lab=gn}
+C {sg13g2_pr/cap_cmim.sym} -20 0 0 0 {name=Cp model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {lab_pin.sym} -20 -30 0 0 {name=l5 lab=in}
+C {lab_pin.sym} -20 30 0 0 {name=l6 lab=gp}
+C {sg13g2_pr/rhigh.sym} 120 0 0 0 {name=Rp w=0.5u l=2u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 120 -30 0 0 {name=l7 lab=out}
+C {lab_pin.sym} 120 30 0 0 {name=l8 lab=gp}
+T {216 fF, about 15x the NMOS gate.} -340 60 0 0 0.15 0.15 {}
+T {Bottom plate on the gate side.} -340 75 0 0 0.15 0.15 {}
+T {6.5 kOhm from vbn, 1.4 ns with Cn, so the NMOS} -200 100 0 0 0.15 0.15 {}
+T {runs at the replica current density.} -200 115 0 0 0.15 0.15 {}
+T {216 fF, about 10x the PMOS gate.} -60 60 0 0 0.15 0.15 {}
+T {6.5 kOhm from the output, so the PMOS} 80 100 0 0 0.15 0.15 {}
+T {carries the NMOS current at a 50 % duty cycle.} 80 115 0 0 0.15 0.15 {}
+T {OUTPUT INVERTER} -420 200 0 0 0.4 0.4 {}
+T {Six and twelve fingers of 1 and 1.75 um. PMOS 3.5x NMOS width for 90 % of vdd at tt.} -420 230 0 0 0.15 0.15 {}
+T {The NMOS runs at the replica current density.} -420 245 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 450 0 0 {name=Mn1 l=0.13u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 420 0 0 {name=l9 lab=out}
+C {lab_pin.sym} -320 450 0 0 {name=l10 lab=gn}
+C {lab_pin.sym} -280 480 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} -280 450 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 300 0 0 {name=Mp1 l=0.13u w=21u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 270 0 0 {name=l13 lab=vddr}
+C {lab_pin.sym} -320 300 0 0 {name=l14 lab=gp}
+C {lab_pin.sym} -280 330 0 0 {name=l15 lab=out}
+C {lab_pin.sym} -280 300 0 0 {name=l16 lab=vddr}

@@ -62,13 +62,13 @@ T {parked low, so pbias recovers within a nanosecond at release} 1280 295 0 0 0.
 T {RECTIFIER} 0 370 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=Mrect_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l35 sig_type=std_logic lab=vdds}
-C {lab_pin.sym} -20 440 0 0 {name=l36 sig_type=std_logic lab=p}
+C {lab_pin.sym} -20 440 0 0 {name=l36 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 20 470 0 0 {name=l37 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 20 440 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {small for 1.9 fF per conductor with the tap} -20 485 0 0 0.2 0.2 {}
+T {gate behind its coupling cap, about 1.7 fF per conductor with the tap} -20 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 440 0 0 {name=Mrect_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 0 {name=l39 sig_type=std_logic lab=vdds}
-C {lab_pin.sym} 240 440 0 0 {name=l40 sig_type=std_logic lab=n}
+C {lab_pin.sym} 240 440 0 0 {name=l40 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 280 470 0 0 {name=l41 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 280 440 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=Msink_hold1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -105,7 +105,7 @@ T {REPLICA} 0 590 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 660 0 0 {name=Rtap_p w=0.5u l=6.8u m=1 b=0 model=rhigh spiceprefix=X body=vss}
 C {lab_pin.sym} 0 630 0 0 {name=l65 sig_type=std_logic lab=p}
 C {lab_pin.sym} 0 690 0 0 {name=l66 sig_type=std_logic lab=tap}
-T {20 kOhm, line loss negligible} -20 705 0 0 0.2 0.2 {}
+T {20 kOhm, senses the line common mode, line loss negligible} -20 705 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 260 660 0 0 {name=Rtap_n w=0.5u l=6.8u m=1 b=0 model=rhigh spiceprefix=X body=vss}
 C {lab_pin.sym} 260 630 0 0 {name=l67 sig_type=std_logic lab=n}
 C {lab_pin.sym} 260 690 0 0 {name=l68 sig_type=std_logic lab=tap}
@@ -114,13 +114,13 @@ C {lab_pin.sym} 520 630 0 0 {name=l69 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 520 690 0 0 {name=l70 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 660 0 0 {name=Mrep_a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 630 0 0 {name=l71 sig_type=std_logic lab=vdds}
-C {lab_pin.sym} 760 660 0 0 {name=l72 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 760 660 0 0 {name=l72 sig_type=std_logic lab=gt}
 C {lab_pin.sym} 800 690 0 0 {name=l73 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 800 660 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {same as the rectifier pair} 760 705 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=Mrep_b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 630 0 0 {name=l75 sig_type=std_logic lab=vdds}
-C {lab_pin.sym} 1020 660 0 0 {name=l76 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 1020 660 0 0 {name=l76 sig_type=std_logic lab=gt}
 C {lab_pin.sym} 1060 690 0 0 {name=l77 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1060 660 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 660 0 0 {name=Msink_rep1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -159,19 +159,20 @@ C {sg13g2_pr/rhigh.sym} 1040 880 0 0 {name=Rpullup w=0.5u l=34u m=1 b=0 model=rh
 C {lab_pin.sym} 1040 850 0 0 {name=l101 sig_type=std_logic lab=vdds}
 C {lab_pin.sym} 1040 910 0 0 {name=l102 sig_type=std_logic lab=vref}
 T {open vref rises above any reachable threshold} 1020 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 880 0 0 {name=Cx w=3.65u l=3.65u m=1 model=cap_cmim spiceprefix=X}
+T {10 fF each, 0.25 ns with the divider, ripple below 5 mV} 1280 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 880 0 0 {name=Cx w=2.6u l=2.6u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1300 850 0 0 {name=l103 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1300 910 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 880 0 0 {name=Cy w=3.65u l=3.65u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 880 0 0 {name=Cy w=2.6u l=2.6u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1560 850 0 0 {name=l105 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1560 910 0 0 {name=l106 sig_type=std_logic lab=vss}
 T {COMPARATOR} 0 1030 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=Mtail l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=Mtail l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 0 {name=l107 sig_type=std_logic lab=vdds}
 C {lab_pin.sym} -20 1100 0 0 {name=l108 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 1130 0 0 {name=l109 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 1100 0 0 {name=l110 sig_type=std_logic lab=vdd}
-T {four bias units for speed at slow} -20 1145 0 0 0.2 0.2 {}
+T {six bias units for 4 ns at slow, eight let ready glitch at release at fast} -20 1145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1100 0 0 {name=Minput_x l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1070 0 0 {name=l111 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 240 1100 0 0 {name=l112 sig_type=std_logic lab=x}
@@ -230,3 +231,39 @@ C {lab_pin.sym} 800 1290 0 0 {name=l151 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 760 1320 0 0 {name=l152 sig_type=std_logic lab=stage2}
 C {lab_pin.sym} 800 1350 0 0 {name=l153 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 1320 0 0 {name=l154 sig_type=std_logic lab=vss}
+T {COUPLING} 0 1470 0 0 0.3 0.3 {}
+T {Rectifier and replica gates are AC-coupled and share one bias, so the trip follows the swing and not the line common mode.} 0 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1600 0 0 {name=Rvb_top w=0.5u l=20u m=1 b=0 model=rhigh spiceprefix=X body=vss}
+C {lab_pin.sym} 0 1570 0 0 {name=l155 sig_type=std_logic lab=vdds}
+C {lab_pin.sym} 0 1630 0 0 {name=l156 sig_type=std_logic lab=vb}
+T {vb at 0.8 vdds keeps every} -20 1645 0 0 0.2 0.2 {}
+T {follower source above the sinks' knee at slow} -20 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 260 1600 0 0 {name=Rvb_bottom w=0.5u l=80u m=1 b=0 model=rhigh spiceprefix=X body=vss}
+C {lab_pin.sym} 260 1570 0 0 {name=l157 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 260 1630 0 0 {name=l158 sig_type=std_logic lab=vss}
+T {four units, 3 uA with en high only} 240 1645 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1600 0 0 {name=Cc_p w=3.65u l=3.65u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 520 1570 0 0 {name=l159 sig_type=std_logic lab=p}
+C {lab_pin.sym} 520 1630 0 0 {name=l160 sig_type=std_logic lab=gp}
+T {20 fF, 10x the gate, bottom plate on the gate} 500 1645 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 780 1600 0 0 {name=Rc_p w=0.5u l=34u m=1 b=0 model=rhigh spiceprefix=X body=vss}
+C {lab_pin.sym} 780 1570 0 0 {name=l161 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 780 1630 0 0 {name=l162 sig_type=std_logic lab=gp}
+T {100 kOhm, 2 ns with the cap} 760 1645 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 1600 0 0 {name=Cc_n w=3.65u l=3.65u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1040 1570 0 0 {name=l163 sig_type=std_logic lab=n}
+C {lab_pin.sym} 1040 1630 0 0 {name=l164 sig_type=std_logic lab=gn}
+T {same as Cc_p} 1020 1645 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1300 1600 0 0 {name=Rc_n w=0.5u l=34u m=1 b=0 model=rhigh spiceprefix=X body=vss}
+C {lab_pin.sym} 1300 1570 0 0 {name=l165 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1300 1630 0 0 {name=l166 sig_type=std_logic lab=gn}
+T {same as Rc_p} 1280 1645 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 1600 0 0 {name=Cc_t w=3.65u l=3.65u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1560 1570 0 0 {name=l167 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 1560 1630 0 0 {name=l168 sig_type=std_logic lab=gt}
+T {same time constant as the rectifier gates,} 1540 1645 0 0 0.2 0.2 {}
+T {so a common-mode step reaches hold and rep alike} 1540 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1820 1600 0 0 {name=Rc_t w=0.5u l=34u m=1 b=0 model=rhigh spiceprefix=X body=vss}
+C {lab_pin.sym} 1820 1570 0 0 {name=l169 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1820 1630 0 0 {name=l170 sig_type=std_logic lab=gt}
+T {same as Rc_p} 1800 1645 0 0 0.2 0.2 {}
