@@ -4,6 +4,7 @@ RTWO tap phase spacing at code 15
 .include netlist/rtwo_top.spice
 .include benches/fixture.spice
 .include benches/probes.spice
+.include benches/preset.spice
 
 xb rtwo_bench vsup={vdd} code=15
 

@@ -4,6 +4,7 @@ RTWO supply power at code 8
 .include netlist/rtwo_top.spice
 .include benches/fixture.spice
 .include benches/probes.spice
+.include benches/preset.spice
 
 xb rtwo_bench vsup={vdd} code=8
 .save v(xb.nsup) v.xb.vsup#branch

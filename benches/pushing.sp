@@ -4,6 +4,7 @@ RTWO supply pushing at code 8, banks on their stubs and at the amplifiers
 .include netlist/rtwo_top.spice
 .include benches/fixture.spice
 .include benches/probes.spice
+.include benches/preset.spice
 
 .param step=0.02 place=0
 .csparam vdd_level={vdd}

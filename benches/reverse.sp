@@ -4,6 +4,7 @@ RTWO recovery from a backward wave at code 0
 .include netlist/rtwo_top.spice
 .include benches/fixture.spice
 .include benches/probes.spice
+.include benches/preset.spice
 
 * A backward preset of twice the usual kick saturates the ring the wrong way round. The
 * steering must turn it forward within the run.

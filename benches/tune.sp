@@ -8,6 +8,7 @@ RTWO tuning at codes 0, 7, 8 and 15
 xb rtwo_bench vsup={vdd} code={code}
 
 .include benches/probes.spice
+.include benches/preset.spice
 
 .control
 set wr_singlescale

@@ -12,6 +12,7 @@ RTWO tuning at code 15, the drawn segment's row
 xb rtwo_bench vsup={vdd} code=15
 
 .include benches/probes.spice
+.include benches/preset.spice
 
 .control
 set wr_singlescale

@@ -118,3 +118,111 @@ Findings of the second review
        runs and in its code 8 comparison, and fail when that netlist is missing. This rule stands
        with the model's entry on the pending list.
      - model rows, once the model bench exists
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut was read netlist by netlist and its sign-off run repeated. The fixes below are in
+the second revision. Figures in the fix column are from the schematic, from the bench they name,
+unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 26 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Pushing more than twice the limit, two thirds of it outside the ring
+     - Code 8 read 958, 725 and 661 MHz/V. Holding the bias supply gave -340, the buffer supply
+       -221, both +235 at typical.
+     - blocker
+     - rtwo_bias is a constant-gm reference whose mirrors share one drain voltage (0.17 % of
+       current over 40 mV at typical), tap buffers take the line on AC-coupled gates biased from
+       vbn, and the amplifier's current comes from the same reference.
+     - ``pushing`` row, ``bias_supply``, ``buffer_supply``, ``make split``
+   * - Ring benches measured before settling
+     - 1 to 3 ns read 14.020 GHz and 3 to 5 ns 14.052 GHz at typical, code 8.
+     - serious
+     - Every ring bench measures from the first pair of consecutive 1 ns windows that agree
+       within 2 MHz and prints that drift (``drift_mhz``, ``settle_ns``). A ring that never
+       settles gives no figure.
+     - ``test_settle_*`` in tests/test_measure.py, every ring bench
+   * - No swing and no ready at slow
+     - Common mode 0.38 V, swing 0.62 Vpp, growth about 1 neper per ns.
+     - blocker
+     - The NMOS gate takes the upstream node directly, so its Vgs sets the common mode (0.61 V
+       oscillating at slow). Growth at slow, code 0 is 3.5 nepers per ns from the ring's pole.
+     - ``amp_growth_slow``, ``ready_time``, ``ready_swing``
+   * - Detector trip follows the common mode
+     - Trip 0.58 Vpp on 0.6 V, never in the ring at 0.38 V.
+     - serious
+     - Rectifier and replica AC-coupled and biased from one node, the replica's input from the
+       line's own common mode. The trip is the same at 0.5 vdd and +/- 0.1 V.
+     - ``detect`` bench (``trip_lo_cm_vpp``, ``trip_hi_cm_vpp``), ``startup.trip_fraction``
+   * - Saturated backward wave stable
+     - Preset backward, still backward after 8 ns at every corner (-39 to -42 dB).
+     - blocker
+     - Both devices of each side take their drive from the node two segments upstream through a
+       Metal5 route whose RC lags about 40 degrees, so nearly all gm is directional.
+     - ``reverse_recovery``, ``amp_direction``, ``start_direction``
+   * - Amplifier-placed reference was not the baseline
+     - bank_at_amp = 1 hung the bank on its own 40 um stub beyond the amplifier node.
+     - serious
+     - bank_at_amp = 1 connects the bank at the amplifier node itself.
+     - ``pushing_vs_amp``, ``harmonic_proxy_stretch``
+   * - Technique invisible in theta2
+     - theta2 -39.9 against -38.9 degrees, set by the clipped lower peak.
+     - serious
+     - The common mode now leaves room for the swing. theta2 for both placements is printed by
+       the pushing bench.
+     - ``pushing.theta2_stub_deg``, ``pushing.theta2_amp_deg``
+   * - CI at its aim before the layout
+     - 197 core-minutes before the extracted segment.
+     - serious
+     - KLU solver (five times faster on the extracted segment, the same waveforms), the
+       amplifier-placed pushing runs at typical only, runs sized from the settle rule.
+     - README.md, CI user time
+
+Findings of the review of the second revision
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 26 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Lag loss not budgeted
+     - A 45 degree RC lag loads its input with omega C / 2, which can eat the growth at slow.
+     - blocker
+     - The lag is the route itself with no added resistor. Its input loss is printed (``g_up_ms``,
+       about 1.1 mS) and counted in the growth, which the amp bench reads from the whole ring's
+       pole, so the loss is inside the figure.
+     - ``amp_growth_slow``, ``tune_code15`` at slow
+   * - Recovery criterion
+     - G_b must stay under 0.5 G_f, or a saturated backward wave stays.
+     - serious
+     - G_b/G_f is 0.33 to 0.36 over the corners at codes 0 and 15.
+     - ``amp_direction``, ``reverse`` bench
+   * - Pushing budget at the limit
+     - 50 + 100 + 250 MHz/V equals 400.
+     - serious
+     - Split into bias 25, buffers 50, ring 200 and interaction 25 MHz/V, run by ``make split``.
+     - ``make split``, recorded in doc/records_split.rst
+   * - Lag angle moves with codes and corners
+     - At ff and cold, code 0, the lag is 35 degrees and G_b/G_f 0.63 with a one-segment route.
+     - serious
+     - Two-segment route, ratio checked at codes 0 and 15 at every corner and at the crossings.
+     - ``amp_direction``, ``make crossings``
+   * - Self-biased buffer keeps the supply in its Miller capacitance
+     - A self-biased inverter's gain moves 12 % for 20 mV.
+     - serious
+     - NMOS gate biased from vbn through 6.5 kOhm, PMOS self-biased through 6.5 kOhm, both
+       AC-coupled, so the line-side capacitance moves by 0.2 to 0.5 fF/V.
+     - ``buffer_supply``

@@ -4,7 +4,7 @@
 * Four sections, an amplifier stub and a buffer stub at the segment's start, and a bank stub at
 * its middle. bank_at_amp=1 connects the bank at the amplifier node itself, with no stub between
 * them. cross=1 swaps the conductors after the bank node, which closes the ring as a Moebius loop.
-.subckt rtwo_span ip in op on sp sn ap an kp kn tp tn b0 b1 b2 b3 vddr vbn vss bank_at_amp=0 cross=0 lseg=223
+.subckt rtwo_span ip in op on sp sn ap an kp kn tp tn b0 b1 b2 b3 vddr vbn vss bank_at_amp=0 cross=0 lseg=218
 xl1 ip in m1p m1n vss rtwo_tl len={lseg/4}
 xl2 m1p m1n m2p m2n vss rtwo_tl len={lseg/4}
 .if (cross == 1)
@@ -25,16 +25,9 @@ xseg ap an kp kn bp bn sp sn tp tn b0 b1 b2 b3 vddr vbn vss rtwo_seg
 .endif
 .ends rtwo_span
 
-* DUMMY TAP LOAD
-* The buffers of the odd segments drive a copy of the mixer's LO input, so every segment loads
-* the line alike and burns the same buffer current.
-.subckt rtwo_dummy tap vss
-xm vss tap vss vss sg13_lv_nmos w=6u l=0.13u ng=3
-xroute tap vss cparasitic c=10f
-.ends rtwo_dummy
 
 * RING
-.subckt rtwo_ring vddr vbn vss b0 b1 b2 b3 a0p a0n tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 bank_at_amp=0 lseg=223
+.subckt rtwo_ring vddr vbn vss b0 b1 b2 b3 a0p a0n tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 bank_at_amp=0 lseg=218
 x0 l0p l0n l1p l1n s0p s0n a0p a0n k0p k0n tap0 tap4 b0 b1 b2 b3 v0 vbn vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
 x1 l1p l1n l2p l2n s1p s1n a1p a1n k1p k1n d1p d1n b0 b1 b2 b3 v1 vbn vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
 x2 l2p l2n l3p l3n s2p s2n a2p a2n k2p k2n tap1 tap5 b0 b1 b2 b3 v2 vbn vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
@@ -44,15 +37,8 @@ x5 l5p l5n l6p l6n s5p s5n a5p a5n k5p k5n d5p d5n b0 b1 b2 b3 v5 vbn vss rtwo_s
 x6 l6p l6n l7p l7n s6p s6n a6p a6n k6p k6n tap3 tap7 b0 b1 b2 b3 v6 vbn vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
 x7 l7p l7n l0p l0n s7p s7n a7p a7n k7p k7n d7p d7n b0 b1 b2 b3 v7 vbn vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg} cross=1
 
-* dummy loads
-xd1p d1p vss rtwo_dummy
-xd1n d1n vss rtwo_dummy
-xd3p d3p vss rtwo_dummy
-xd3n d3n vss rtwo_dummy
-xd5p d5p vss rtwo_dummy
-xd5n d5n vss rtwo_dummy
-xd7p d7p vss rtwo_dummy
-xd7n d7n vss rtwo_dummy
+* The buffers of the odd segments are the same cell with an unloaded output (d1p to d7n). Every
+* tap spacing spans one loaded and one unloaded segment, so the spacings stay equal.
 
 * directional routes
 * Segment k takes its directional input from segment k-2's amplifier node, 45 degrees upstream.

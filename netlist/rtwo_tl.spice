@@ -39,9 +39,9 @@ xggbn bn sh Rparasitic r={2*rgnd} tc1=0
 .ends rtwo_tl
 
 * DIRECTIONAL ROUTE
-* One conductor of Metal5, 1.0 um wide over the Metal1 shield: 88 mohm/sq and about 0.05 fF/um,
+* One conductor of Metal5, 0.9 um wide over the Metal1 shield: 88 mohm/sq and about 0.05 fF/um,
 * in two pi sections. Its RC and the gates it feeds set the directional drive's lag.
-.subckt rtwo_route a b sh len=500 width=1.0
+.subckt rtwo_route a b sh len=500 width=0.9
 .param rtot={0.088*len/width}
 .param ctot={0.05f*len}
 xr1 a m Rparasitic r={rtot/2}

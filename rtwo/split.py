@@ -48,6 +48,7 @@ xb rtwo_bench_{variant} vsup={{vdd+step}} code=8
 vfix vfix 0 {{vdd-0.015}}
 
 .include benches/probes.spice
+.include benches/preset.spice
 
 .control
 set wr_singlescale
