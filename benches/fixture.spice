@@ -12,7 +12,7 @@ xroute tap vss cparasitic c=10f
 * 14 GHz into the sixteen amplifier nodes for the first 0.2 ns, forward for sense=1 and backward
 * for sense=-1, which presets the rotation.
 * noise adds a seeded Gaussian current of that rms value at every amplifier node.
-.subckt rtwo_bench vsup=1.2 code=8 en0=1 ten=0.2n bank_at_amp=0 vth=0.075 kick=1m sense=1 noise=0
+.subckt rtwo_bench vsup=1.2 code=8 en0=1 ten=0.2n bank_at_amp=0 vth=0.05 kick=1m sense=1 noise=0
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}

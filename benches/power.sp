@@ -9,10 +9,13 @@ RTWO supply power at code 8
 xb rtwo_bench vsup={vdd} code=8
 .save v(xb.nsup) v.xb.vsup#branch
 
+* The slow corner settles about 2 ns later than the others, so its runs are longer.
+.csparam tstop={vdd < 1.17 ? 6.5e-9 : 4.5e-9}
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 4n
+tran 1p $&tstop
 let psup = -v(xb.nsup) * v.xb.vsup#branch
 wrdata power.txt all
 .endc

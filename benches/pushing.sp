@@ -10,25 +10,29 @@ RTWO supply pushing at code 8, banks on their stubs and at the amplifiers
 .csparam vdd_level={vdd}
 xb rtwo_bench vsup={vdd+step} code=8 bank_at_amp={place}
 
+* The slow corner settles about 2 ns later than the others, so its runs are longer.
+.csparam tstop={vdd < 1.17 ? 6.5e-9 : 4.5e-9}
+
 * The comparison with amplifier-placed banks is a row at the typical corner only, so those two
 * runs are made only there.
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 4n
+tran 1p $&tstop
 wrdata push_stub_hi.txt all
 alterparam step=-0.02
 reset
-tran 1p 4n
+tran 1p $&tstop
 wrdata push_stub_lo.txt all
 if abs(vdd_level - 1.2) < 0.001
   alterparam place=1
   reset
-  tran 1p 4n
+  tran 1p $&tstop
   wrdata push_amp_lo.txt all
   alterparam step=0.02
   reset
-  tran 1p 4n
+  tran 1p $&tstop
   wrdata push_amp_hi.txt all
 end
 .endc

@@ -10,22 +10,25 @@ xb rtwo_bench vsup={vdd} code={code}
 .include benches/probes.spice
 .include benches/preset.spice
 
+* The slow corner settles about 2 ns later than the others, so its runs are longer.
+.csparam tstop={vdd < 1.17 ? 6.5e-9 : 4.5e-9}
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 4n
+tran 1p $&tstop
 wrdata tune_c0.txt all
 alterparam code=7
 reset
-tran 1p 4n
+tran 1p $&tstop
 wrdata tune_c7.txt all
 alterparam code=8
 reset
-tran 1p 4n
+tran 1p $&tstop
 wrdata tune_c8.txt all
 alterparam code=15
 reset
-tran 1p 4n
+tran 1p $&tstop
 wrdata tune_c15.txt all
 .endc
 .end

@@ -14,10 +14,13 @@ xb rtwo_bench vsup={vdd} code=15
 .include benches/probes.spice
 .include benches/preset.spice
 
+* The slow corner settles about 2 ns later than the others, so its runs are longer.
+.csparam tstop={vdd < 1.17 ? 6.5e-9 : 4.5e-9}
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 4n
+tran 1p $&tstop
 wrdata tune_c15.txt all
 .endc
 .end

@@ -49,15 +49,16 @@ vfix vfix 0 {{vdd-0.015}}
 
 .include benches/probes.spice
 .include benches/preset.spice
+.csparam tstop={{vdd < 1.17 ? 6.5e-9 : 4.5e-9}}
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 3n
+tran 1p $&tstop
 wrdata split_hi.txt all
 alterparam step=-0.02
 reset
-tran 1p 3n
+tran 1p $&tstop
 wrdata split_lo.txt all
 .endc
 .end

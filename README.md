@@ -39,7 +39,7 @@ AC-coupled gates, so their line-side capacitance does not follow the supply.
 | vdd, vss | supply | 1.14 to 1.26 V |
 | en | in | 1 runs the ring, 0 powers it down |
 | code[3:0] | in | tuning code, 0 is the lowest frequency, a set bit removes its capacitor |
-| vref | in | detector threshold from the bench, 0.075 V at every corner; open means never ready |
+| vref | in | detector threshold from the bench, 0.05 V at every corner; open means never ready |
 | ready | out | high while the ring swing is above the trip level, low whenever en is low |
 | tap0 ... tap7 | out | tapk lags tap0 by k × 45 degrees |
 
