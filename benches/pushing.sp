@@ -10,8 +10,9 @@ RTWO supply pushing at code 8, banks on their stubs and at the amplifiers
 .csparam vdd_level={vdd}
 xb rtwo_bench vsup={vdd+step} code=8 bank_at_amp={place}
 
-* The slow corner settles about 2 ns later than the others, so its runs are longer.
-.csparam tstop={vdd < 1.17 ? 6.5e-9 : 4.5e-9}
+* The slow corner settles about 3 ns later than typical and the fast corner 2 ns earlier, so run
+* lengths follow the corner.
+.csparam tstop={vdd < 1.17 ? 7.5e-9 : (vdd > 1.23 ? 3e-9 : 4.5e-9)}
 
 * The comparison with amplifier-placed banks is a row at the typical corner only, so those two
 * runs are made only there.

@@ -22,6 +22,7 @@ MIN_FORWARD_DB = 20.0
 PUSH_STEP_V = 0.04
 BUFFER_STEP_V = 0.04
 BUFFER_HZ = 14e9
+NO_RATIO = 99.0
 AMP_NODES = [f"a{k}p" for k in range(measure.SEGMENTS)] + [f"a{k}n" for k in range(measure.SEGMENTS)]
 TAPS = [f"tap{k}" for k in range(8)]
 RING_NODES = 14 * measure.SEGMENTS  # two conductors at four line nodes and three stub ends
@@ -196,15 +197,13 @@ def amp(folder):
         forward, forward_pole = amp_table(folder, code, "fwd")
         backward, backward_pole = amp_table(folder, code, "bwd")
         grows, backward_grows = forward_pole.real / 1e9, backward_pole.real / 1e9
-        if grows <= 0:
-            raise WaveformError(f"{forward.source}: the forward wave decays ({grows:.3g} Np/ns)")
         pole_hz = forward_pole.imag / (2 * np.pi)
         gain = {name: float(np.interp(pole_hz, table.time, table["g_ms"]))
                 for name, table in (("fwd", forward), ("bwd", backward))}
-        if gain["fwd"] <= 0:
-            raise WaveformError(f"{forward.source}: no forward gain at {pole_hz / 1e9:.3g} GHz")
-        ratios.append(gain["bwd"] / gain["fwd"])
-        growth_ratios.append(backward_grows / grows)
+        # A forward wave that decays or has no gain leaves no meaningful ratio, so the ratios
+        # take a value that fails their rows while the growth itself is still printed.
+        ratios.append(gain["bwd"] / gain["fwd"] if gain["fwd"] > 0 else NO_RATIO)
+        growth_ratios.append(backward_grows / grows if grows > 0 else NO_RATIO)
         figures[f"f_c{code}_ghz"] = pole_hz / 1e9
         figures[f"growth_fwd_c{code}"] = grows
         figures[f"growth_bwd_c{code}"] = backward_grows

@@ -49,7 +49,7 @@ vfix vfix 0 {{vdd-0.015}}
 
 .include benches/probes.spice
 .include benches/preset.spice
-.csparam tstop={{vdd < 1.17 ? 6.5e-9 : 4.5e-9}}
+.csparam tstop={{vdd < 1.17 ? 7.5e-9 : (vdd > 1.23 ? 3e-9 : 4.5e-9)}}
 
 .control
 set wr_singlescale

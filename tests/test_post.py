@@ -229,12 +229,13 @@ def test_amp_buffer_capacitance_magnitude_and_sign(tmp_path, capsys):
     assert values["dc_buf_signed_ff_per_v"] == pytest.approx(-2.5, rel=0.01)
 
 
-def test_amp_fails_when_the_forward_wave_decays(tmp_path, capsys):
+def test_amp_reports_a_decaying_forward_wave(tmp_path, capsys):
     folder = amp_folder(tmp_path, (1.0, 1.0), (0.1, 0.1))
     amp_table(folder / "amp_c15_fwd.txt", 15.2, -1.0, 5.0)
     code, values = figures(capsys, "amp", folder)
-    assert code == 1
-    assert values == {}
+    assert code == 0
+    assert values["growth_fwd_c15"] == pytest.approx(-1.0, rel=0.02)
+    assert values["growth_ratio"] == 99.0
 
 
 def test_amp_fails_on_a_missing_table(tmp_path, capsys):
