@@ -11,7 +11,7 @@ xb rtwo_bench vsup={vdd} code=15
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 5n
+tran 1p 7n
 wrdata phase.txt all
 .endc
 .end

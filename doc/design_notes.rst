@@ -130,3 +130,85 @@ Print step
 A 2 ps print step took as many time points as 1 ps, because the truncation error sets the step,
 and the frequency moved by 14 MHz between the two. reltol 1e-3 saved 8 % of the points and moved
 the frequency by 3 MHz. Both stay at 1 ps and 1e-4.
+
+Solver on the extracted segment
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Magic's extraction gives one device a finger, 316 MOS a segment. With the fingers merged
+(``layout/merge_fingers.py``) a nanosecond of the ring still took 154 s against 30 s on the
+schematic, because the coupling capacitors fill the matrix. KLU took it to 31 s with the same
+waveforms to ten digits, so every configuration runs with ``klu``.
+
+Ring benches drifted after the preset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The DC operating point puts the line's common mode about 90 mV above its value in oscillation,
+so every coupling capacitor has to recharge through its bias resistor after the preset, and the
+frequency drifted by 11 MHz per ns after 3 ns. The benches now start the line at its oscillating
+common mode (``benches/preset.spice``), which settled typical, code 8 within 1.2 ns. At slow the
+buffer's self-biased PMOS gate still creeps for about 2 ns more, so the slow corner's ring runs
+are 6.5 ns long and the others 4.5 ns.
+
+Bias current low at slow
+~~~~~~~~~~~~~~~~~~~~~~~~
+The constant-gm reference gave 26.7 uA at slow against 32.6 uA at typical, with rppd in the core.
+rsil's positive temperature coefficient lowers the resistor at cold: 36.5 uA at slow and 36.9 at
+typical with the same length, and the length is now 320 um for about 33 uA at typical. The swing
+at slow, code 0 rose from 0.44 to 0.59 Vpp (ring runs of that step).
+
+Tap buffer short of the rail with AC-coupled gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first AC-coupled buffer, with its own constant-gm reference in every buffer, reached only
+1.02 V at typical and 0.88 V at slow into the mixer load. It now takes vbn from rtwo_bias, its
+PMOS is 3.5 times the NMOS width and its coupling capacitors are 216 fF, which gives 1.09 V at
+typical (buf bench) and eight good taps in the ring at typical. Its line-side capacitance grew
+from 23 to 31 fF, and the resistor from the output to the PMOS gate loads the line with its
+Miller-multiplied conductance, so the ring's swing at slow fell. This stays open with the slow
+start-up rows.
+
+Supply power over the limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With every dummy buffer driving a copy of the mixer input, supply power was 30.7 mW at typical.
+Every tap spacing spans one tap segment and one dummy segment, so the dummies need not match the
+taps' load for the spacings to stay equal. They now drive nothing, and the power is 28.5 mW.
+
+Bank growth for range, taken back
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A bank unit of 2.63 um square with a 13.2 um switch widened the range enough for the extracted
+segment, but its loss at code 0 cut the swing at slow to 0.49 Vpp and the forward growth at
+slow to 2.05 nepers per ns. The bank is back at 2.4 um with 11 um switches and the segment is
+218 um long; code 15 on the extracted segment at slow is the open item.
+
+Detector threshold
+~~~~~~~~~~~~~~~~~~
+The AC-coupled detector trips at 0.69, 0.73 and 0.84 Vpp at slow, typical and fast with vref at
+0.075 V (detect bench). The ring at typical, code 0 settles at about 0.68 Vpp, so ready never
+rose there. vref is now 0.05 V, which trips at about 0.62 Vpp at typical, 0.64 at slow and 0.73
+at fast (trip bench of that step), below the row's 0.65 at typical. The window of 0.65 Vpp to
+0.85 of the swing is empty until the swing at typical passes 0.77 Vpp.
+
+Recorded attempts on open rows
+------------------------------
+
+Pushing at code 8 (limit 400 MHz/V at every corner):
+
+- First attempt, the first cut: 958, 725 and 661 MHz/V at typical, slow and fast (its sign-off
+  run). The bias current and the buffers' line-side capacitance followed vddr.
+- Second attempt, this revision: 373 MHz/V at typical and 449 MHz/V at fast, and no settled
+  figure at slow in 6.5 ns (the CI run of the first commit of this revision that ran the whole
+  configuration). The bias, the buffers and the amplifier's current no longer follow the supply,
+  so the rest sits in the ring itself. The split by ``make split`` is not recorded yet.
+
+Pushing against amplifier-placed banks (limit 0.7 at typical): 0.87 in the first cut, 0.92 in
+the second attempt (same runs). theta2 is 160 degrees on the stubs and 159 at the amplifiers.
+
+Start-up at slow (ready_time, ready_swing, main_corners): the first cut grew from about 13 ns to
+0.62 Vpp and never tripped the detector. In the second attempt the ring at slow settles at
+about 0.59 Vpp at code 0 and the detector trips at about 0.64 Vpp with vref 0.05 V, so ready
+still does not rise.
+
+Detector trip window (detect_trip, detect_trip_mismatch, detect_trip_fraction), first attempt:
+the trip at typical is 0.62 Vpp against 0.65, and over 30 samples it runs from 0.41 to 0.77 Vpp,
+while the swing at typical, code 0 is 0.68 Vpp, so 0.85 of it is below 0.65.
+
+Code 15 on the extracted segment (segment_code15), first attempt: about 14.6 GHz at typical and
+14.2 GHz at slow, 0.33 to 0.42 GHz below the schematic, mostly from the wiring on the amplifier
+and bank nodes (11 and 10 fF per conductor).

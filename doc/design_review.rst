@@ -139,9 +139,10 @@ unless they say otherwise.
      - Code 8 read 958, 725 and 661 MHz/V. Holding the bias supply gave -340, the buffer supply
        -221, both +235 at typical.
      - blocker
-     - rtwo_bias is a constant-gm reference whose mirrors share one drain voltage (0.17 % of
-       current over 40 mV at typical), tap buffers take the line on AC-coupled gates biased from
-       vbn, and the amplifier's current comes from the same reference.
+     - rtwo_bias is a constant-gm reference with a regulated replica (0.15 to 0.29 % of current
+       over 40 mV), tap buffers take the line on AC-coupled gates biased from vbn, and the
+       amplifier's current comes from the same reference. Pushing at typical is 373 MHz/V, at
+       fast 449 MHz/V, so the row stays open.
      - ``pushing`` row, ``bias_supply``, ``buffer_supply``, ``make split``
    * - Ring benches measured before settling
      - 1 to 3 ns read 14.020 GHz and 3 to 5 ns 14.052 GHz at typical, code 8.
@@ -153,8 +154,10 @@ unless they say otherwise.
    * - No swing and no ready at slow
      - Common mode 0.38 V, swing 0.62 Vpp, growth about 1 neper per ns.
      - blocker
-     - The NMOS gate takes the upstream node directly, so its Vgs sets the common mode (0.61 V
-       oscillating at slow). Growth at slow, code 0 is 3.5 nepers per ns from the ring's pole.
+     - The NMOS gate takes the upstream node directly, so its Vgs sets the common mode (0.59 to
+       0.63 V oscillating at slow). Growth at slow, code 0 is 2.0 nepers per ns from the ring's
+       pole, at its limit, and the swing there is about 0.59 Vpp, so ready does not rise at slow
+       yet. This stays open.
      - ``amp_growth_slow``, ``ready_time``, ``ready_swing``
    * - Detector trip follows the common mode
      - Trip 0.58 Vpp on 0.6 V, never in the ring at 0.38 V.
@@ -183,7 +186,8 @@ unless they say otherwise.
      - 197 core-minutes before the extracted segment.
      - serious
      - KLU solver (five times faster on the extracted segment, the same waveforms), the
-       amplifier-placed pushing runs at typical only, runs sized from the settle rule.
+       amplifier-placed pushing runs at typical only, run lengths by corner from the settle rule,
+       a common-mode preset, and unloaded dummy buffers.
      - README.md, CI user time
 
 Findings of the review of the second revision
@@ -208,13 +212,15 @@ Findings of the review of the second revision
    * - Recovery criterion
      - G_b must stay under 0.5 G_f, or a saturated backward wave stays.
      - serious
-     - G_b/G_f is 0.33 to 0.36 over the corners at codes 0 and 15.
+     - G_b/G_f is 0.25 to 0.36 over the corners, the larger of codes 0 and 15. A backward preset
+       turns forward at every corner (+51 dB at the end of the reverse run).
      - ``amp_direction``, ``reverse`` bench
    * - Pushing budget at the limit
      - 50 + 100 + 250 MHz/V equals 400.
      - serious
      - Split into bias 25, buffers 50, ring 200 and interaction 25 MHz/V, run by ``make split``.
-     - ``make split``, recorded in doc/records_split.rst
+       Not recorded on the second revision yet.
+     - ``make split``
    * - Lag angle moves with codes and corners
      - At ff and cold, code 0, the lag is 35 degrees and G_b/G_f 0.63 with a one-segment route.
      - serious
@@ -224,5 +230,5 @@ Findings of the review of the second revision
      - A self-biased inverter's gain moves 12 % for 20 mV.
      - serious
      - NMOS gate biased from vbn through 6.5 kOhm, PMOS self-biased through 6.5 kOhm, both
-       AC-coupled, so the line-side capacitance moves by 0.2 to 0.5 fF/V.
+       AC-coupled, so the line-side capacitance moves by 0.3 to 1.2 fF/V over the corners.
      - ``buffer_supply``
