@@ -23,7 +23,7 @@ xb rtwo_bench vsup={vdd} code=0 en0=0 ten=0.2n kick=0 noise=1.3u
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 19n
+tran 1p 17.5n
 wrdata startup.txt all
 .endc
 .end
