@@ -45,7 +45,45 @@ AC-coupled gates, so their line-side capacitance does not follow the supply.
 
 ## Results
 
-RESULTS_TABLE
+Rows of signoff/rtwo.toml are judged on the schematic (the segment's layout key is not in that
+configuration yet, see the pending list), from one clean-clone `.ci/run` of this revision. The row
+segment_code15 of signoff/segment.toml is judged on the extracted segment, from
+`signoff run signoff/segment.toml`. A dash is a corner at which the row is not run, "none" a run
+that gave no figure. The status is the sign-off's: "pending" rows stand in signoff/pending with
+their reason and attempts.
+
+| Row | tt | slow | fast | Netlist | Status |
+|---|---|---|---|---|---|
+| tune_code0, f at code 0 (GHz), limit ≤ 13.3 | 12.61 | 12.24 | 13.04 | schematic | met |
+| tune_code15, f at code 15 (GHz), limit ≥ 14.7 | 15.01 | 14.74 | 15.31 | schematic | met |
+| tune_step78, f8 − f7 (MHz), limit 1 to 250 | 161 | 165 | 155 | schematic | met |
+| segment_code15, f at code 15 (GHz), limit ≥ 14.7 | 14.72 | 14.36 | 15.12 | extracted | pending |
+| phase_spacing, worst spacing, mean + 3σ of 30 samples (deg), limit ≤ 4 | 2.76 | – | – | schematic | met |
+| pushing at code 8 (MHz/V), limit ≤ 400 | 373 | 442 | 449 | schematic | pending |
+| pushing_vs_amp, limit ≤ 0.7 (stretch 0.5) | 0.92 | – | – | schematic | pending |
+| harmonic_proxy_stretch, limit ≤ 1 | 0.94 | – | – | schematic | stretch, met at tt |
+| ready_time, en to ready (ns), limit ≤ 20 | 16.2 | none | 14.5 | schematic | pending |
+| ready_swing, least node swing after ready (V), limit ≥ 0.6 | 0.675 | none | 0.687 | schematic | pending |
+| main_typical, good taps, limit 8 | 8 | – | – | schematic | met |
+| main_corners, good taps, limit 8 | 8 | none | 8 | schematic | pending |
+| supply_power (mW), limit ≤ 30 | 28.5 | – | – | schematic | met |
+| powerdown_current (µA), limit ≤ 10 | – | – | 0.35 | schematic | met |
+| model_step, model_monotonic, model_agreement | | | | model | not built |
+| reverse_recovery, forward over backward after a backward preset (dB), ≥ 20 | 51.5 | 51.3 | 51.7 | schematic | met |
+| amp_gain_slow, forward pair conductance (mS), ≥ 2.2 | – | 4.23 | – | schematic | met |
+| amp_direction, G_b/G_f, ≤ 0.45 | 0.25 to 0.36 over the corners | | | schematic | met |
+| amp_growth_slow, forward growth at code 0 (Np/ns), ≥ 2 | – | 2.04 | – | schematic | met |
+| start_direction, backward over forward growth, ≤ 0.5 | −1.15 to −0.44 over the corners | | | schematic | met |
+| buffer_supply, buffer C against vddr (fF/V), ≤ 1.5 | 0.31 to 1.23 over the corners | | | schematic | met |
+| bias_start_soft, bias_start_ramp, bias_supply (≤ 0.4 %) | 1, 1, 0.15 to 0.29 % over the corners | | | schematic | met |
+| detect_open_vref, detect_zero_vref, detect_en_pulse | met at every corner | | | schematic | met |
+| detect_trip, trip (V), ≥ 0.65 | 0.62 | 0.64 | 0.73 | schematic | pending |
+| detect_trip_mismatch, 30 samples (V), ≥ 0.65 | 0.41 to 0.77 | – | – | schematic | pending |
+| detect_trip_fraction, ≤ 0.85 | 1.00 | none | 1.01 | schematic | pending |
+
+At slow the ring settles at about 0.59 Vpp at code 0, below the detector's trip of about 0.64 Vpp,
+so ready does not rise there and the start-up rows give no figure at slow. The phase row is the
+mean plus three sigma of the worst spacing over 30 samples.
 
 ## Layout
 
@@ -62,7 +100,11 @@ Magic's capacitance).
 
 ## Cost
 
-COST_TEXT
+A clean-clone `.ci/run` of this revision took about 35 minutes on 8 cores and about 190
+core-minutes of user time, over the 160 core-minutes that a 2-core machine allows (listed as
+ci_cpu on the pending list). With KLU a simulated nanosecond of the whole ring costs about 30 s of
+one core, on the schematic and on the extracted segment alike (a 1 ns run of each with eight runs
+sharing the machine). The 30 phase samples of 7 ns are the largest share, about 90 core-minutes.
 
 ## Use
 
