@@ -100,8 +100,8 @@ Magic's capacitance).
 
 ## Cost
 
-A clean-clone `.ci/run` of this revision took about 35 minutes on 8 cores and about 190
-core-minutes of user time, over the 160 core-minutes that a 2-core machine allows (listed as
+A clean-clone `.ci/run` of this revision took 1757 s on 8 cores and 191
+core-minutes of user time (`time .ci/run`), over the 160 core-minutes that a 2-core machine allows (listed as
 ci_cpu on the pending list). With KLU a simulated nanosecond of the whole ring costs about 30 s of
 one core, on the schematic and on the extracted segment alike (a 1 ns run of each with eight runs
 sharing the machine). The 30 phase samples of 7 ns are the largest share, about 90 core-minutes.
