@@ -192,9 +192,8 @@ Pushing at code 8 (limit 400 MHz/V at every corner):
 
 - First attempt, the first cut: 958, 725 and 661 MHz/V at typical, slow and fast (its sign-off
   run). The bias current and the buffers' line-side capacitance followed vddr.
-- Second attempt, this revision: 373 MHz/V at typical and 449 MHz/V at fast, and no settled
-  figure at slow in 6.5 ns (the CI run of the first commit of this revision that ran the whole
-  configuration). The bias, the buffers and the amplifier's current no longer follow the supply,
+- Second attempt, this revision: 373, 442 and 449 MHz/V at typical, slow and fast (schematic,
+  the clean-clone CI run of the final commit). The bias, the buffers and the amplifier's current no longer follow the supply,
   so the rest sits in the ring itself. The split by ``make split`` is not recorded yet.
 
 Pushing against amplifier-placed banks (limit 0.7 at typical): 0.87 in the first cut, 0.92 in
