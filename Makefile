@@ -57,9 +57,11 @@ split: cells
 	$(PYTHON) -m rtwo.split report build/split > build/split/table.md
 	cat build/split/table.md
 
-crossings: cells
+crossings: cells layout
 	@mkdir -p build/crossings
 	for corner in ss_cold ss_hot ff_hot_low ff_cold_high ff_passives_wcs ss_passives_bcs; do \
 		for bench in amp bias buf detect leak tune; do echo "$$corner $$bench"; done; done | \
 		xargs -P $(JOBS) -n 2 sh -c \
-		'signoff sim records/crossings.toml $$1 --corner $$0 --schematic --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; tail -n 20 build/crossings/$$0_$$1.log'
+		'signoff sim records/crossings.toml $$1 --corner $$0 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1'
+	$(PYTHON) -m rtwo.crossings build/crossings > build/crossings/table.md
+	cat build/crossings/table.md

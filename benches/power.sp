@@ -9,10 +9,6 @@ RTWO supply power at code 8
 xb rtwo_bench vsup={vdd} code=8
 .save v(xb.nsup) v.xb.vsup#branch
 
-* The slow corner settles about 3 ns later than typical and the fast corner 2 ns earlier, so run
-* lengths follow the corner.
-.csparam tstop={vdd < 1.17 ? 7.5e-9 : (vdd > 1.23 ? 3e-9 : 4.5e-9)}
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -5,3 +5,7 @@
 * corner: 0.555 V from 1.2 V up, rising by 0.42 V per volt below.
 .param cm_preset={0.555 + 0.42*max(0, 1.2 - vdd)}
 .ic v(xb.xtop.a0p)={cm_preset}
+
+* Run length of these benches. The settle rule needs two agreeing 1 ns windows after the ring has
+* settled, which takes up to about 3 ns at slow, 1.5 ns at typical and 0.9 ns at fast.
+.csparam tstop={vdd < 1.17 ? 5.5e-9 : (vdd > 1.23 ? 3e-9 : 4e-9)}

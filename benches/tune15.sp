@@ -14,10 +14,6 @@ xb rtwo_bench vsup={vdd} code=15
 .include benches/probes.spice
 .include benches/preset.spice
 
-* The slow corner settles about 3 ns later than typical and the fast corner 2 ns earlier, so run
-* lengths follow the corner.
-.csparam tstop={vdd < 1.17 ? 7.5e-9 : (vdd > 1.23 ? 3e-9 : 4.5e-9)}
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -2,10 +2,11 @@ Design notes
 ============
 
 Each note keeps one failure met in the design, with its cause and the fix taken. The first part
-covers the first cut, the second part the revision that closed the corners. Every figure is from
-the schematic. A figure cited from "the sign-off run" comes from the committed design's
-``signoff run signoff/rtwo.toml``. The others come from one-off ngspice runs of the whole ring at
-that step of the design, not kept, or from the bench that the note names.
+covers the first cut, the second part the revision that closed the corners on the schematic, and
+the third part the drawn segment. Figures of the first two parts are from the schematic. A
+figure cited from "the sign-off run" comes from the committed design's ``signoff run
+signoff/rtwo.toml``. The others come from one-off ngspice runs of the whole ring at that step of
+the design, not kept, or from the bench that the note names.
 
 First cut
 ---------
@@ -185,6 +186,89 @@ rose there. vref is now 0.05 V, which trips at about 0.62 Vpp at typical, 0.64 a
 at fast (trip bench of that step), below the row's 0.65 at typical. The window of 0.65 Vpp to
 0.85 of the swing is empty until the swing at typical passes 0.77 Vpp.
 
+On the drawn segment
+--------------------
+
+The notes of this part come from rings with the extracted segment in all eight positions, unless
+they name the schematic. Single-corner runs were made with ``signoff sim signoff/rtwo.toml BENCH
+--corner CORNER`` or with trial decks of the same form, not kept.
+
+Tuning range lost to the drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The drawn segment adds about 11 fF on each amplifier node and 10 fF on each bank node, and 2.3 fF
+from every bank unit's plate to ground through its switch wiring. With the 218 um segment code
+15 fell to 14.36 GHz at slow while code 0 stayed at 13.09 GHz at fast, so the plate wiring took
+range and not only centre frequency. A shorter segment alone (204 um) raised code 0 at fast to
+13.57 GHz. A 2.55 um unit with a 208 um segment gave 14.68 and 13.09 GHz, and a 2.6 um unit (bit
+0 2.69 um) with the same switches and a 204 um segment 14.81 and 13.12 GHz. The narrower route
+of the next note then lowered code 15 at slow to 14.76 GHz, so the segment is now 201 um long,
+which gave 14.89 GHz at code 15 at slow and 13.08 GHz at code 0 at fast (tune bench), and 14.95
+and 13.12 GHz once the buffer's NMOS was narrowed (the sign-off run).
+
+Directional drive weakened by the drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The drawn amplifier lifted G_b/G_f at typical from 0.34 (schematic) to 0.46, and to 0.50 at slow
+(amp bench, 408 um route). The amplifier node also gains about 1 fF to the opposite conductor's
+upstream input, and the added node capacitance shifts the balance at the operating point. A
+narrower route adds lag: 0.45 at slow with 0.75 um and 0.39 with 0.6 um. The route is now 0.6 um
+of Metal5, and the ratio is 0.27, 0.34 and 0.40 at fast, typical and slow.
+
+Start-up at slow waits for the bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A start-up run at slow with the bias nodes probed shows vddr up at 5 ns, vbn settled at 9 ns and
+the local PMOS bias still falling at 12 ns, so the ring only starts to grow near 14 ns. The
+sixteen buffers hang their coupling capacitors and bias resistors on vbn, so the line's common
+mode drags vbn while it rises. Taking the buffer's NMOS gate straight from the line settled vbn
+2 ns earlier but moved the buffer's capacitance by 1.7 fF/V against supply (amp bench, schematic,
+typical), over the 1.5 fF/V row, so it was not kept. The soft-start resistor was halved to
+21 Ohm, which brings vddr up about 2 ns sooner, and ready at slow moved from 20.6 to 19.9 ns.
+
+Pushing read before the ring had settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A 40 mV supply step moves the frequency by about 15 MHz, while the ring still drifts by up to
+2 MHz per ns when the settle rule is first met, and each run of a pair used to be read at its own
+settling time. On the schematic at typical the pushing read in one window fell from 322 MHz/V
+at 0.5 ns to about -20 MHz/V after 5 ns (``make split`` runs of that step). The pushing bench
+now reads both runs of a pair in the same two windows, once each has settled to 0.4 MHz per ns,
+so a common drift cancels. The drawn segment settles sooner than the schematic, in about 2.5 ns
+at typical and 5 ns at slow.
+
+Detector trip spread under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The trip over 30 samples at typical had a sigma of 0.107 Vpp (trip bench, schematic). Putting
+10 mV on each gate in turn showed the comparator's load mirror worth 0.098 Vpp of it, the
+rectifier, replica and input pairs about 0.025 each and the rhigh dividers 0.034. The mirror is
+now 2 um by 2 um, the input pair 4 um by 1 um, the rectifier 1 um by 0.2 um (its input load of
+2.6 fF per conductor is the limit on its size), the replica four rectifier fingers, and the
+dividers 47 kOhm units of 2 um width. The sigma is 0.026 Vpp (0.58 to 0.69 Vpp), and the trip is
+0.615, 0.625 and 0.634 Vpp at typical, slow and fast with vref 0.05 V. The slow long-channel
+mirror let the input pair pull stage 1 up at release, and ready rose with vref open, so stage 1
+is now clamped for about 3 ns after en rises by a delayed copy of en, recharged within 0.2 ns
+when en falls so that a short en-low pulse still clears ready.
+
+Run lengths
+~~~~~~~~~~~
+The ring benches that start from the preset now run 5.5, 4 and 3 ns at slow, typical and fast,
+from the settling times of the drawn segment (3.0, 1.5 and 0.4 ns at most in the tune bench). The
+pushing runs are 8, 5.5 and 6 ns long for the tighter settling (5.2, 2.6 and 3.9 ns). The
+reverse runs are 3 ns, where the forward wave already leads by 46 to 53 dB (41 to 54 dB at 4 ns
+before). A phase preset taken from each sample's DC operating point less 0.105 V settled in 1.4
+to 2.5 ns and left one sample of 30 unsettled in a 4.5 ns run, so the phase bench keeps a first
+run that reads the common mode, now 0.8 ns long, and its measured run is 4 ns (12 samples settled
+in 1.4 to 1.6 ns). The start-up run lasts 21.5 ns at slow, the 20 ns that ready may take after en
+and the nanosecond after it, and 18.5 and 15 ns at typical and fast, where ready rises near 15
+and 11.5 ns.
+
+Tap buffers short of the rails on the drawn segment
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the drawn segment every tap at typical settled between 0.079 and 1.050 V in the start-up run
+(the tune bench, 4 ns after the preset, read 0.06 and 1.12 V), short of the 1.08 V that a good tap
+needs, and supply power rose to 30.08 mW, because the drawn tap node carries 9 fF of wiring and
+the ring runs faster. A 4.8 um NMOS (from 6 um) lowered the power to 28.95 mW but gave 0.16 to
+1.04 V. A 24 um PMOS with a 6 um NMOS gave 0.10 to 1.05 V at 30.43 mW, and with a 5.4 um NMOS 0.14
+to 1.05 V at 29.87 mW, while its larger gate cut the line swing from 0.74 to 0.70 Vpp. The buffer
+keeps the 4.8 um NMOS for the power row, and main_typical stays open.
+
 Recorded attempts on open rows
 ------------------------------
 
@@ -192,22 +276,33 @@ Pushing at code 8 (limit 400 MHz/V at every corner):
 
 - First attempt, the first cut: 958, 725 and 661 MHz/V at typical, slow and fast (its sign-off
   run). The bias current and the buffers' line-side capacitance followed vddr.
-- Second attempt, this revision: 373, 442 and 449 MHz/V at typical, slow and fast (schematic,
-  the clean-clone CI run of the final commit). The bias, the buffers and the amplifier's current no longer follow the supply,
-  so the rest sits in the ring itself. The split by ``make split`` is not recorded yet.
+- Second attempt, the second revision on the schematic: 373, 442 and 449 MHz/V (the clean-clone
+  CI run of that revision). The bias, the buffers and the amplifier's current no longer follow
+  the supply.
+- Third attempt, this revision on the extracted segment, with both runs of a pair read in one
+  settled window: 477, 272 and 573 MHz/V (the sign-off run). Before the buffer NMOS went from 6 to
+  4.8 um for the power row, typical read 374 MHz/V. The schematic's split (doc/records.rst) puts
+  the steady pushing at typical far lower than the drawn segment's, so the drawn parasitics
+  carry most of it, and this stays open.
 
 Pushing against amplifier-placed banks (limit 0.7 at typical): 0.87 in the first cut, 0.92 in
-the second attempt (same runs). theta2 is 160 degrees on the stubs and 159 at the amplifiers.
+the second attempt and 1.22 in the third (same runs). theta2 is 152 degrees on the stubs and
+153 at the amplifiers in the third, so the stubs' effect does not show at this swing.
 
-Start-up at slow (ready_time, ready_swing, main_corners): the first cut grew from about 13 ns to
-0.62 Vpp and never tripped the detector. In the second attempt the ring at slow settles at
-about 0.59 Vpp at code 0 and the detector trips at about 0.64 Vpp with vref 0.05 V, so ready
-still does not rise.
+Start-up at slow (ready_time, main_corners): the first cut grew from about 13 ns to 0.62 Vpp and
+never tripped the detector. In the second attempt the ring at slow settled at about 0.59 Vpp at
+code 0 and the detector tripped at about 0.64 Vpp, so ready did not rise. In the third attempt
+(this revision, extracted) the shorter segment, the halved soft-start resistor and the detector's
+trip of 0.625 Vpp at slow give ready at 20.4 ns, against 20, with a swing of 0.63 Vpp. No tap
+reaches both rails at any corner on the extracted segment (main_corners and main_typical, see the
+tap buffer note above).
 
-Detector trip window (detect_trip, detect_trip_mismatch, detect_trip_fraction), first attempt:
-the trip at typical is 0.62 Vpp against 0.65, and over 30 samples it runs from 0.41 to 0.77 Vpp,
-while the swing at typical, code 0 is 0.68 Vpp, so 0.85 of it is below 0.65.
+Detector trip window (detect_trip, detect_trip_mismatch, detect_trip_fraction): in the first
+attempt the trip at typical was 0.62 Vpp against 0.65, and over 30 samples it ran from 0.41 to
+0.77 Vpp. In the second attempt (this revision) the sigma fell from 0.107 to 0.026 Vpp and the
+samples run from 0.58 to 0.69 Vpp, with 0.615, 0.625 and 0.634 Vpp at typical, slow and fast.
+The swing at slow, code 0 is about 0.63 Vpp, so no trip of 0.65 Vpp or more can rise there, and
+0.85 of the swing lies below 0.65 Vpp at every corner.
 
-Code 15 on the extracted segment (segment_code15), first attempt: about 14.6 GHz at typical and
-14.2 GHz at slow, 0.33 to 0.42 GHz below the schematic, mostly from the wiring on the amplifier
-and bank nodes (11 and 10 fF per conductor).
+Code 15 on the extracted segment (segment_code15) missed in the first attempt at about 14.2 GHz
+at slow and is met in the second (14.95 GHz, see the tuning note above).

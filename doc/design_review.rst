@@ -141,23 +141,24 @@ unless they say otherwise.
      - blocker
      - rtwo_bias is a constant-gm reference with a regulated replica (0.15 to 0.29 % of current
        over 40 mV), tap buffers take the line on AC-coupled gates biased from vbn, and the
-       amplifier's current comes from the same reference. Pushing at typical is 373 MHz/V, at
-       fast 449 MHz/V, so the row stays open.
+       amplifier's current comes from the same reference. On the extracted segment pushing is
+       477, 272 and 573 MHz/V at typical, slow and fast, so the row stays open.
      - ``pushing`` row, ``bias_supply``, ``buffer_supply``, ``make split``
    * - Ring benches measured before settling
      - 1 to 3 ns read 14.020 GHz and 3 to 5 ns 14.052 GHz at typical, code 8.
      - serious
      - Every ring bench measures from the first pair of consecutive 1 ns windows that agree
        within 2 MHz and prints that drift (``drift_mhz``, ``settle_ns``). A ring that never
-       settles gives no figure.
+       settles gives no figure. The pushing bench reads both runs of a pair in one window once
+       each agrees within 0.4 MHz.
      - ``test_settle_*`` in tests/test_measure.py, every ring bench
    * - No swing and no ready at slow
      - Common mode 0.38 V, swing 0.62 Vpp, growth about 1 neper per ns.
      - blocker
-     - The NMOS gate takes the upstream node directly, so its Vgs sets the common mode (0.59 to
-       0.63 V oscillating at slow). Growth at slow, code 0 is 2.0 nepers per ns from the ring's
-       pole, at its limit, and the swing there is about 0.59 Vpp, so ready does not rise at slow
-       yet. This stays open.
+     - The NMOS gate takes the upstream node directly, so its Vgs sets the common mode (0.56 to
+       0.61 V oscillating at slow). On the extracted segment the growth at slow, code 0 is 3.1
+       nepers per ns from the ring's pole, and the swing there is about 0.63 Vpp, so ready rises
+       at 20.4 ns against 20. This stays open.
      - ``amp_growth_slow``, ``ready_time``, ``ready_swing``
    * - Detector trip follows the common mode
      - Trip 0.58 Vpp on 0.6 V, never in the ring at 0.38 V.
@@ -186,8 +187,9 @@ unless they say otherwise.
      - 197 core-minutes before the extracted segment.
      - serious
      - KLU solver (five times faster on the extracted segment, the same waveforms), the
-       amplifier-placed pushing runs at typical only, run lengths by corner from the settle rule,
-       a common-mode preset, and unloaded dummy buffers.
+       amplifier-placed pushing runs at typical only, run lengths by corner from the settling
+       times of the extracted segment, a common-mode preset, a 0.8 ns common-mode run ahead of
+       each phase sample, start-up runs sized by corner, and unloaded dummy buffers.
      - README.md, CI user time
 
 Findings of the review of the second revision
@@ -212,14 +214,15 @@ Findings of the review of the second revision
    * - Recovery criterion
      - G_b must stay under 0.5 G_f, or a saturated backward wave stays.
      - serious
-     - G_b/G_f is 0.25 to 0.36 over the corners, the larger of codes 0 and 15. A backward preset
-       turns forward at every corner (+51 dB at the end of the reverse run).
+     - G_b/G_f is 0.27 to 0.40 over the corners on the extracted segment, the larger of codes 0
+       and 15, with a 0.6 um route. A backward preset turns forward at every corner (+50 to +54 dB
+       at the end of the reverse run).
      - ``amp_direction``, ``reverse`` bench
    * - Pushing budget at the limit
      - 50 + 100 + 250 MHz/V equals 400.
      - serious
-     - Split into bias 25, buffers 50, ring 200 and interaction 25 MHz/V, run by ``make split``.
-       Not recorded on the second revision yet.
+     - Split into bias 25, buffers 50, ring 200 and interaction 25 MHz/V. ``make split`` records
+       the parts on the schematic of this revision in doc/records.rst.
      - ``make split``
    * - Lag angle moves with codes and corners
      - At ff and cold, code 0, the lag is 35 degrees and G_b/G_f 0.63 with a one-segment route.
@@ -230,5 +233,6 @@ Findings of the review of the second revision
      - A self-biased inverter's gain moves 12 % for 20 mV.
      - serious
      - NMOS gate biased from vbn through 6.5 kOhm, PMOS self-biased through 6.5 kOhm, both
-       AC-coupled, so the line-side capacitance moves by 0.3 to 1.2 fF/V over the corners.
+       AC-coupled, so the line-side capacitance moves by 0.2 to 0.4 fF/V over the corners on the
+       extracted segment.
      - ``buffer_supply``

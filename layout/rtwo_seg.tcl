@@ -5,7 +5,7 @@ set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"
 
 # bank
 set bank(units) {1 2 4 8}                ;# units per bit
-set bank(cap) {2.49 2.4 2.4 2.4}          ;# unit plate side per bit
+set bank(cap) {2.69 2.6 2.6 2.6}          ;# unit plate side per bit
 set bank(sw_w) {11.3 11.0 11.0 11.0}      ;# unit switch w per bit
 set bank(sw_nf) 4
 set bank(res_l) 8.0
@@ -35,7 +35,7 @@ set amp(lanes) 4                          ;# PMOS drain fingers between output l
 set buf(cin) 12.0
 set buf(res_l) 2.0
 set buf(res_w) 0.5
-set buf(wn) 1.0
+set buf(wn) 0.8
 set buf(nfn) 1
 set buf(wp) 3.5
 set buf(nfp) 2

@@ -39,11 +39,12 @@ xggbn bn sh Rparasitic r={2*rgnd} tc1=0
 .ends rtwo_tl
 
 * DIRECTIONAL ROUTE
-* One conductor of Metal5, 0.9 um wide over the Metal1 shield: 88 mohm/sq and about 0.05 fF/um,
-* in two pi sections. Its RC and the gates it feeds set the directional drive's lag.
-.subckt rtwo_route a b sh len=500 width=0.9
+* One conductor of Metal5, 0.6 um wide over the Metal1 shield: 88 mohm/sq, 0.012 fF/um2 of area
+* and 0.039 fF/um of fringe, in two pi sections. Its RC and the gates it feeds set the directional
+* drive's lag. The narrow strip puts back the lag that the drawn segment's coupling takes away.
+.subckt rtwo_route a b sh len=500 width=0.6
 .param rtot={0.088*len/width}
-.param ctot={0.05f*len}
+.param ctot={(0.012*width+0.039)*1f*len}
 xr1 a m Rparasitic r={rtot/2}
 xr2 m b Rparasitic r={rtot/2}
 xca a sh cparasitic c={ctot/4}

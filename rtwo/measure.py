@@ -53,6 +53,30 @@ def settle(time, values, window=1e-9, tolerance=2e6, step=0.1e-9, start=0.0):
     raise WaveformError(f"frequency still drifts by {abs(second - first) / 1e6:.1f} MHz in the last two windows")
 
 
+def settle_together(records, window=1e-9, tolerance=2e6, step=0.1e-9, start=0.0):
+    """First time from which every record has two consecutive windows that agree within tolerance.
+
+    records holds (time, values) pairs. Returns that time and, for each record, its largest
+    difference between the two windows there. Runs compared in one window share their slow drift,
+    which then drops out of their difference.
+    """
+    stop = min(time[-1] for time, _ in records)
+    span = stop - start - 2 * window
+    if span < -1e-15:
+        raise WaveformError(f"record too short for two {window * 1e9:g} ns windows after {start * 1e9:g} ns")
+    for index in range(int(np.floor(max(span, 0.0) / step + 1e-6)) + 1):
+        begin = start + index * step
+        drifts = []
+        for time, values in records:
+            first = _window_frequency(time, values, begin, begin + window)
+            second = _window_frequency(time, values, begin + window, begin + 2 * window)
+            drifts.append(second - first)
+        if max(abs(drift) for drift in drifts) <= tolerance:
+            return begin, drifts
+    worst = max(abs(drift) for drift in drifts)
+    raise WaveformError(f"frequency still drifts by {worst / 1e6:.2f} MHz in the last two windows")
+
+
 def _window_frequency(time, values, begin, end):
     keep = (time >= begin) & (time <= end)
     if np.count_nonzero(keep) < 16:

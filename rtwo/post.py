@@ -18,6 +18,7 @@ from .wave import WaveformError, load
 PRESET_END = 0.3e-9
 WINDOW = 1e-9
 DRIFT_HZ = 2e6
+PUSH_DRIFT_HZ = 0.4e6
 MIN_FORWARD_DB = 20.0
 PUSH_STEP_V = 0.04
 BUFFER_STEP_V = 0.04
@@ -98,21 +99,31 @@ def tune15(folder):
     return {"f15_ghz": state["freq"] / 1e9, **worst_settling([state])}
 
 
+def paired(high, low):
+    """The runs at vdd +/- 20 mV in the same two windows, once both have settled to PUSH_DRIFT_HZ.
+
+    A 40 mV step moves the frequency by only about 16 MHz, so each run read at its own settling
+    time would carry its own share of the slow drift into the difference.
+    """
+    records = [(waves.time, waves["a0p"] - waves["a0n"]) for waves in (high, low)]
+    begin, drifts = measure.settle_together(records, WINDOW, PUSH_DRIFT_HZ, start=PRESET_END)
+    states = [ring_state(waves, begin, begin + 2 * WINDOW) for waves in (high, low)]
+    for state, drift in zip(states, drifts):
+        state["drift"], state["settle"] = drift, begin
+    return states
+
+
 def pushing(folder):
     """Pushing with the banks on their stubs, and against amplifier-placed banks where those ran."""
     figures, push, proxy, states = {}, {}, {}, []
     places = ("stub", "amp") if (folder / "push_amp_hi.txt").exists() else ("stub",)
     for place in places:
-        runs = {}
-        for side in ("hi", "lo"):
-            state = settled(load(folder / f"push_{place}_{side}.txt"))
-            states.append(state)
-            part = state["part"]
-            angle = measure.theta2(part.time, part["a0p"], state["freq"])
-            runs[side] = (state["freq"], angle)
-        push[place] = abs(runs["hi"][0] - runs["lo"][0]) / PUSH_STEP_V / 1e6
-        proxy[place] = np.mean([abs(np.sin(np.radians(runs[side][1]))) for side in runs])
-        figures[f"theta2_{place}_deg"] = float(np.mean([runs[side][1] for side in runs]))
+        runs = paired(load(folder / f"push_{place}_hi.txt"), load(folder / f"push_{place}_lo.txt"))
+        states.extend(runs)
+        angles = [measure.theta2(state["part"].time, state["part"]["a0p"], state["freq"]) for state in runs]
+        push[place] = abs(runs[0]["freq"] - runs[1]["freq"]) / PUSH_STEP_V / 1e6
+        proxy[place] = np.mean([abs(np.sin(np.radians(angle))) for angle in angles])
+        figures[f"theta2_{place}_deg"] = float(np.mean(angles))
     figures["push_mhz_per_v"] = push["stub"]
     if "amp" in push:
         figures["push_amp_mhz_per_v"] = push["amp"]
@@ -124,8 +135,7 @@ def pushing(folder):
 
 def split(folder):
     """Signed pushing of one variant of the split, from its runs at vdd +/- 20 mV."""
-    high = settled(load(folder / "split_hi.txt"))
-    low = settled(load(folder / "split_lo.txt"))
+    high, low = paired(load(folder / "split_hi.txt"), load(folder / "split_lo.txt"))
     return {"push_signed_mhz_per_v": (high["freq"] - low["freq"]) / PUSH_STEP_V / 1e6,
             **worst_settling([high, low])}
 

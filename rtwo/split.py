@@ -18,7 +18,7 @@ VARIANTS = {
     "both": ("bias", "buffers"),
 }
 CORNERS = ("tt", "slow", "fast")
-LEVELS = ("rtwo_seg", "rtwo_span", "rtwo_ring", "rtwo_top", "rtwo_bench", "rtwo_mixer", "rtwo_dummy")
+LEVELS = ("rtwo_seg", "rtwo_span", "rtwo_ring", "rtwo_top", "rtwo_bench", "rtwo_mixer")
 SOURCES = ("netlist/rtwo_seg.spice", "netlist/rtwo_ring.spice", "netlist/rtwo_top.spice", "benches/fixture.spice")
 HELD_LINES = {
     "bias": (r"^(xbias )vddr( vbn vss rtwo_bias)", r"\1vfix\2"),
@@ -40,6 +40,9 @@ def netlist(variant, root=Path(".")):
 
 DECK = """RTWO pushing split at code 8, {held} held
 .include netlist/rtwo_tl.spice
+.include build/xschem/rtwo_amp.spice
+.include build/xschem/rtwo_bank.spice
+.include build/xschem/rtwo_buf.spice
 .include build/split/{variant}.spice
 
 * Held parts run from vfix, at the corner's vddr.
@@ -49,16 +52,18 @@ vfix vfix 0 {{vdd-0.015}}
 
 .include benches/probes.spice
 .include benches/preset.spice
-.csparam tstop={{vdd < 1.17 ? 7.5e-9 : (vdd > 1.23 ? 3e-9 : 4.5e-9)}}
+
+* The schematic settles more slowly than the drawn segment, so these runs are longer than the benches'.
+.csparam tsplit={{vdd < 1.17 ? 16e-9 : (vdd > 1.23 ? 7e-9 : 10e-9)}}
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p $&tstop
+tran 1p $&tsplit
 wrdata split_hi.txt all
 alterparam step=-0.02
 reset
-tran 1p $&tstop
+tran 1p $&tsplit
 wrdata split_lo.txt all
 .endc
 .end

@@ -180,3 +180,36 @@ def test_growth_rate_fails_without_growth():
     time = times(stop=4e-9)
     with pytest.raises(WaveformError):
         measure.growth_rate(time, 0.4 * np.sin(2 * np.pi * 13e9 * time))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settle_together_waits_for_the_slower_record(order):
+    time = times(stop=6e-9)
+    fast = (time, chirp(time, 50e6, 0.5e-9))
+    slow = (time, chirp(time, 50e6, 1.0e-9))
+    begin, drifts = measure.settle_together([fast, slow][::order])
+    alone = measure.settle(time, chirp(time, 50e6, 1.0e-9))[0]
+    assert begin == pytest.approx(alone, abs=1e-12)
+    assert begin > measure.settle(time, chirp(time, 50e6, 0.5e-9))[0]
+    assert len(drifts) == 2
+
+
+def test_settle_together_at_a_tight_tolerance_waits_longer():
+    time = times(stop=8e-9)
+    records = [(time, chirp(time, 50e6, 0.5e-9))] * 2
+    loose = measure.settle_together(records)[0]
+    tight, drifts = measure.settle_together(records, tolerance=0.4e6)
+    assert tight > loose + 0.5e-9
+    assert max(abs(drift) for drift in drifts) <= 0.4e6
+
+
+def test_settle_together_fails_when_one_record_keeps_drifting():
+    time = times(stop=4e-9)
+    with pytest.raises(WaveformError, match="drifts"):
+        measure.settle_together([(time, chirp(time, 0.0, 0.5e-9)), (time, chirp(time, 200e6, 3e-9))])
+
+
+def test_settle_together_fails_on_a_short_record():
+    long, short = times(stop=4e-9), times(stop=1.5e-9)
+    with pytest.raises(WaveformError, match="too short"):
+        measure.settle_together([(long, chirp(long, 0.0, 0.5e-9)), (short, chirp(short, 0.0, 0.5e-9))])

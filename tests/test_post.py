@@ -244,12 +244,41 @@ def test_amp_fails_on_a_missing_table(tmp_path, capsys):
     assert figures(capsys, "amp", folder)[0] == 1
 
 
-def test_pushing_without_amplifier_placed_runs(tmp_path, capsys):
+@pytest.mark.parametrize("bench, prefix, figure, expected", [
+    ("pushing", "push_stub", "push_mhz_per_v", 200),
+    ("split", "split", "push_signed_mhz_per_v", -200),
+])
+def test_pushing_of_one_pair_keeps_the_split_sign(tmp_path, capsys, bench, prefix, figure, expected):
+    # the split's pair falls with supply here, so its signed figure is negative
+    high, low = (14.004e9, 13.996e9) if bench == "pushing" else (13.996e9, 14.004e9)
+    folder = bench_folder(tmp_path, {f"{prefix}_hi.txt": rotating(high), f"{prefix}_lo.txt": rotating(low)})
+    code, values = figures(capsys, bench, folder)
+    assert code == 0
+    assert values[figure] == pytest.approx(expected, rel=0.02)
+    assert "push_ratio" not in values
+
+
+@pytest.mark.parametrize("slower", ["hi", "lo"])
+def test_pushing_reads_both_runs_in_the_same_settled_window(tmp_path, capsys, slower):
+    # Both runs share a 40 MHz drift; the slower one decays with 1 ns, the other with 0.7 ns.
+    taus = {"hi": 0.7e-9, "lo": 0.7e-9}
+    taus[slower] = 1.0e-9
     folder = bench_folder(tmp_path, {
-        "push_stub_hi.txt": rotating(14.004e9),
-        "push_stub_lo.txt": rotating(13.996e9),
+        "push_stub_hi.txt": rotating(14.008e9, stop=7e-9, drift=40e6, tau=taus["hi"]),
+        "push_stub_lo.txt": rotating(13.992e9, stop=7e-9, drift=40e6, tau=taus["lo"]),
     })
     code, values = figures(capsys, "pushing", folder)
     assert code == 0
-    assert values["push_mhz_per_v"] == pytest.approx(200, rel=0.02)
-    assert "push_ratio" not in values
+    assert values["push_mhz_per_v"] == pytest.approx(400, rel=0.04)
+    assert values["settle_ns"] == pytest.approx(3.7, abs=0.25)
+    assert abs(values["drift_mhz"]) <= 0.4
+
+
+def test_pushing_fails_on_runs_too_short_to_settle(tmp_path, capsys):
+    folder = bench_folder(tmp_path, {
+        "push_stub_hi.txt": rotating(14.008e9, stop=3e-9, drift=40e6, tau=1e-9),
+        "push_stub_lo.txt": rotating(13.992e9, stop=3e-9, drift=40e6, tau=1e-9),
+    })
+    code, values = figures(capsys, "pushing", folder)
+    assert code == 1
+    assert values == {}

@@ -13,10 +13,10 @@ C {ipin.sym} -400 -200 0 0 {name=p6 lab=b3}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=vddr}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vss}
 T {BIT 0: 1 unit} 0 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -440 0 0 {name=Cp0 model=cap_cmim w=2.49u l=2.49u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -440 0 0 {name=Cp0 model=cap_cmim w=2.69u l=2.69u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -470 0 0 {name=l1 lab=p}
 C {lab_pin.sym} 0 -410 0 0 {name=l2 lab=plate_p0}
-C {sg13g2_pr/cap_cmim.sym} 400 -440 0 0 {name=Cn0 model=cap_cmim w=2.49u l=2.49u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -440 0 0 {name=Cn0 model=cap_cmim w=2.69u l=2.69u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -470 0 0 {name=l3 lab=n}
 C {lab_pin.sym} 400 -410 0 0 {name=l4 lab=plate_n0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Msp0 l=0.13u w=11.3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -61,10 +61,10 @@ C {lab_pin.sym} 420 220 0 0 {name=l33 lab=level0}
 C {lab_pin.sym} 380 250 0 0 {name=l34 lab=drive0}
 C {lab_pin.sym} 420 280 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 420 250 0 0 {name=l36 lab=vss}
-T {unit 2.4u square, 3.1 fF diff on-off;
-bit 0 is 2.49u to make up
+T {unit 2.6u square, sized for the range
+on the extracted segment; bit 0 is 2.69u to make up
 its bias resistor parasitic} 40 -480 0 0 0.2 0.2 {}
-T {11u ng 4 per unit: Q 20 on
+T {11u ng 4 per unit: Q 17 on
 against on/off 3; bit 0 11.3u} 60 -340 0 0 0.2 0.2 {}
 T {rhigh 8u, 24k: far above 1/wCoff,
 short to keep plate parasitic low} 40 -190 0 0 0.2 0.2 {}
@@ -73,10 +73,10 @@ so Cgd stops loading the off plate} 40 -40 0 0 0.2 0.2 {}
 T {static drive, minimum size;
 level goes to 0 V in power-down} 60 120 0 0 0.2 0.2 {}
 T {BIT 1: 2 units} 900 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -440 0 0 {name=Cp1 model=cap_cmim w=2.4u l=2.4u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 -440 0 0 {name=Cp1 model=cap_cmim w=2.6u l=2.6u m=2 spiceprefix=X}
 C {lab_pin.sym} 900 -470 0 0 {name=l37 lab=p}
 C {lab_pin.sym} 900 -410 0 0 {name=l38 lab=plate_p1}
-C {sg13g2_pr/cap_cmim.sym} 1300 -440 0 0 {name=Cn1 model=cap_cmim w=2.4u l=2.4u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -440 0 0 {name=Cn1 model=cap_cmim w=2.6u l=2.6u m=2 spiceprefix=X}
 C {lab_pin.sym} 1300 -470 0 0 {name=l39 lab=n}
 C {lab_pin.sym} 1300 -410 0 0 {name=l40 lab=plate_n1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=Msp1 l=0.13u w=22u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -124,10 +124,10 @@ C {lab_pin.sym} 1320 250 0 0 {name=l72 lab=vss}
 T {2 x unit} 940 -480 0 0 0.2 0.2 {}
 T {2 x 11u, ng 8} 960 -340 0 0 0.2 0.2 {}
 T {BIT 2: 4 units} 1800 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 -440 0 0 {name=Cp2 model=cap_cmim w=2.4u l=2.4u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 -440 0 0 {name=Cp2 model=cap_cmim w=2.6u l=2.6u m=4 spiceprefix=X}
 C {lab_pin.sym} 1800 -470 0 0 {name=l73 lab=p}
 C {lab_pin.sym} 1800 -410 0 0 {name=l74 lab=plate_p2}
-C {sg13g2_pr/cap_cmim.sym} 2200 -440 0 0 {name=Cn2 model=cap_cmim w=2.4u l=2.4u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 -440 0 0 {name=Cn2 model=cap_cmim w=2.6u l=2.6u m=4 spiceprefix=X}
 C {lab_pin.sym} 2200 -470 0 0 {name=l75 lab=n}
 C {lab_pin.sym} 2200 -410 0 0 {name=l76 lab=plate_n2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -300 0 0 {name=Msp2 l=0.13u w=44u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -175,10 +175,10 @@ C {lab_pin.sym} 2220 250 0 0 {name=l108 lab=vss}
 T {4 x unit} 1840 -480 0 0 0.2 0.2 {}
 T {4 x 11u, ng 16} 1860 -340 0 0 0.2 0.2 {}
 T {BIT 3: 8 units} 2700 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 -440 0 0 {name=Cp3 model=cap_cmim w=2.4u l=2.4u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2700 -440 0 0 {name=Cp3 model=cap_cmim w=2.6u l=2.6u m=8 spiceprefix=X}
 C {lab_pin.sym} 2700 -470 0 0 {name=l109 lab=p}
 C {lab_pin.sym} 2700 -410 0 0 {name=l110 lab=plate_p3}
-C {sg13g2_pr/cap_cmim.sym} 3100 -440 0 0 {name=Cn3 model=cap_cmim w=2.4u l=2.4u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3100 -440 0 0 {name=Cn3 model=cap_cmim w=2.6u l=2.6u m=8 spiceprefix=X}
 C {lab_pin.sym} 3100 -470 0 0 {name=l111 lab=n}
 C {lab_pin.sym} 3100 -410 0 0 {name=l112 lab=plate_n3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -300 0 0 {name=Msp3 l=0.13u w=88u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -30,9 +30,9 @@ T {216 fF, about 10x the PMOS gate.} -60 60 0 0 0.15 0.15 {}
 T {6.5 kOhm from the output, so the PMOS} 80 100 0 0 0.15 0.15 {}
 T {carries the NMOS current at a 50 % duty cycle.} 80 115 0 0 0.15 0.15 {}
 T {OUTPUT INVERTER} -420 200 0 0 0.4 0.4 {}
-T {Six and twelve fingers of 1 and 1.75 um. PMOS 3.5x NMOS width for 90 % of vdd at tt.} -420 230 0 0 0.15 0.15 {}
+T {Six and twelve fingers of 0.8 and 1.75 um. PMOS 4.4x NMOS width, so the drawn tap reaches 90 % of vdd at tt.} -420 230 0 0 0.15 0.15 {}
 T {The NMOS runs at the replica current density.} -420 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 450 0 0 {name=Mn1 l=0.13u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 450 0 0 {name=Mn1 l=0.13u w=4.8u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 420 0 0 {name=l9 lab=out}
 C {lab_pin.sym} -320 450 0 0 {name=l10 lab=gn}
 C {lab_pin.sym} -280 480 0 0 {name=l11 lab=vss}

@@ -42,10 +42,10 @@ C {lab_pin.sym} 1320 30 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {with Rsoft sets the gate fall and so the inrush} 1280 75 0 0 0.2 0.2 {}
 T {SOFT START AND HEADER} 0 150 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 0 220 0 0 {name=Rsoft w=2u l=12u m=1 b=0 model=rsil spiceprefix=X body=vss}
+C {sg13g2_pr/rsil.sym} 0 220 0 0 {name=Rsoft w=2u l=6u m=1 b=0 model=rsil spiceprefix=X body=vss}
 C {lab_pin.sym} 0 190 0 0 {name=l25 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 0 250 0 0 {name=l26 sig_type=std_logic lab=gate}
-T {about 42 ohm against the header gate, 4.6 ns to 90 % at slow} -20 265 0 0 0.2 0.2 {}
+T {about 21 ohm against the header gate, 2.5 ns to 90 % at slow} -20 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 220 0 0 {name=Mheader l=0.45u w=160u ng=16 m=120 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 190 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 220 0 0 {name=l28 sig_type=std_logic lab=gate}

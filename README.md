@@ -8,8 +8,8 @@ switched-capacitor bank on a second stub at the middle of the segment. Moving th
 capacitance away from the amplifier slows the second harmonic against the fundamental, which is
 the distributed-stubs technique of Shehata, Keaveney and Staszewski (IEEE JSSC 2021, section III).
 
-Each amplifier drives its segment from the node two segments upstream, through a route whose RC
-lags by about 40 degrees, so a forward wave sees gain and a backward wave almost none. The NMOS
+Each amplifier drives its segment from the node two segments upstream, through a 0.6 um Metal5
+route whose RC lags by about 40 degrees, so a forward wave sees most of the gain. The NMOS
 gate takes that node directly, which makes it a diode at DC on the Moebius line and sets the
 common mode near half of vddr. The PMOS gate takes it through cap_cmim and is biased from a local
 mirror of a supply-independent constant-gm reference. The tap buffers take the line on
@@ -29,7 +29,7 @@ AC-coupled gates, so their line-side capacitance does not follow the supply.
         rtwo_seg = rtwo_amp + rtwo_bank + 2 × rtwo_buf + local decap (the drawn cell)
         directional input of seg k from seg k-2's amplifier node, over a Metal5 route
  code[3:0] ──► every bank       taps: buffers of seg0, 2, 4, 6 (both conductors) ──► tap0..tap7
-                                dummies: buffers of seg1, 3, 5, 7 into copies of the mixer input
+                                dummies: buffers of seg1, 3, 5, 7, outputs unloaded
 ```
 
 ## Pins
@@ -45,45 +45,47 @@ AC-coupled gates, so their line-side capacitance does not follow the supply.
 
 ## Results
 
-Rows of signoff/rtwo.toml are judged on the schematic (the segment's layout key is not in that
-configuration yet, see the pending list), from one clean-clone `.ci/run` of this revision. The row
-segment_code15 of signoff/segment.toml is judged on the extracted segment, from
-`signoff run signoff/segment.toml`. A dash is a corner at which the row is not run, "none" a run
-that gave no figure. The status is the sign-off's: "pending" rows stand in signoff/pending with
-their reason and attempts.
+Every row of signoff/rtwo.toml is judged on the whole circuit with the extracted segment in all
+eight positions of the ring, and the header, bias and detector from their schematics, from one
+`signoff run signoff/rtwo.toml` of this revision on the final code. segment_code15 comes from
+`signoff run signoff/segment.toml` of the same revision. A dash is a corner at which the row is
+not run. The status is the sign-off's, and "pending" rows stand in signoff/pending with their
+reason and attempts.
 
 | Row | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|
-| tune_code0, f at code 0 (GHz), limit ≤ 13.3 | 12.61 | 12.24 | 13.04 | schematic | met |
-| tune_code15, f at code 15 (GHz), limit ≥ 14.7 | 15.01 | 14.74 | 15.31 | schematic | met |
-| tune_step78, f8 − f7 (MHz), limit 1 to 250 | 161 | 165 | 155 | schematic | met |
-| segment_code15, f at code 15 (GHz), limit ≥ 14.7 | 14.72 | 14.36 | 15.12 | extracted | pending |
-| phase_spacing, worst spacing, mean + 3σ of 30 samples (deg), limit ≤ 4 | 2.76 | – | – | schematic | met |
-| pushing at code 8 (MHz/V), limit ≤ 400 | 373 | 442 | 449 | schematic | pending |
-| pushing_vs_amp, limit ≤ 0.7 (stretch 0.5) | 0.92 | – | – | schematic | pending |
-| harmonic_proxy_stretch, limit ≤ 1 | 0.94 | – | – | schematic | stretch, met at tt |
-| ready_time, en to ready (ns), limit ≤ 20 | 16.2 | none | 14.5 | schematic | pending |
-| ready_swing, least node swing after ready (V), limit ≥ 0.6 | 0.675 | none | 0.687 | schematic | pending |
-| main_typical, good taps, limit 8 | 8 | – | – | schematic | met |
-| main_corners, good taps, limit 8 | 8 | none | 8 | schematic | pending |
-| supply_power (mW), limit ≤ 30 | 28.5 | – | – | schematic | met |
-| powerdown_current (µA), limit ≤ 10 | – | – | 0.35 | schematic | met |
+| tune_code0, f at code 0 (GHz), limit ≤ 13.3 | 12.67 | 12.29 | 13.12 | extracted | met |
+| tune_code15, f at code 15 (GHz), limit ≥ 14.7 | 15.27 | 14.95 | 15.60 | extracted | met |
+| tune_step78, f8 − f7 (MHz), limit 1 to 250 | 181 | 184 | 175 | extracted | met |
+| segment_code15, f at code 15 (GHz), limit ≥ 14.7 | 15.27 | 14.95 | 15.60 | extracted | met |
+| phase_spacing, worst spacing, mean + 3σ of 30 samples (deg), limit ≤ 4 | 2.19 | – | – | extracted | met |
+| pushing at code 8 (MHz/V), limit ≤ 400 | 477 | 272 | 573 | extracted | pending |
+| pushing_vs_amp, limit ≤ 0.7 (stretch 0.5) | 1.22 | – | – | extracted | pending |
+| harmonic_proxy_stretch, limit ≤ 1 | 1.02 | – | – | extracted | stretch, missed |
+| ready_time, en to ready (ns), limit ≤ 20 | 14.5 | 20.4 | 10.9 | extracted | pending |
+| ready_swing, least node swing after ready (V), limit ≥ 0.6 | 0.732 | 0.628 | 0.751 | extracted | met |
+| main_typical, good taps, limit 8 | 0 | – | – | extracted | pending |
+| main_corners, good taps, limit 8 | 0 | 0 | 0 | extracted | pending |
+| supply_power (mW), limit ≤ 30 | 28.95 | – | – | extracted | met |
+| powerdown_current (µA), limit ≤ 10 | – | – | 0.36 | extracted | met |
 | model_step, model_monotonic, model_agreement | | | | model | not built |
-| reverse_recovery, forward over backward after a backward preset (dB), ≥ 20 | 51.5 | 51.3 | 51.7 | schematic | met |
-| amp_gain_slow, forward pair conductance (mS), ≥ 2.2 | – | 4.23 | – | schematic | met |
-| amp_direction, G_b/G_f, ≤ 0.45 | 0.25 to 0.36 over the corners | | | schematic | met |
-| amp_growth_slow, forward growth at code 0 (Np/ns), ≥ 2 | – | 2.04 | – | schematic | met |
-| start_direction, backward over forward growth, ≤ 0.5 | −1.15 to −0.44 over the corners | | | schematic | met |
-| buffer_supply, buffer C against vddr (fF/V), ≤ 1.5 | 0.31 to 1.23 over the corners | | | schematic | met |
+| reverse_recovery, forward over backward after a backward preset (dB), ≥ 20 | 53.8 | 50.5 | 52.8 | extracted | met |
+| amp_gain_slow, forward pair conductance (mS), ≥ 2.2 | – | 4.19 | – | extracted | met |
+| amp_direction, G_b/G_f, ≤ 0.45 | 0.34 | 0.40 | 0.27 | extracted | met |
+| amp_growth_slow, forward growth at code 0 (Np/ns), ≥ 2 | – | 3.09 | – | extracted | met |
+| start_direction, backward over forward growth, ≤ 0.5 | −0.46 to −0.04 over the corners | | | extracted | met |
+| buffer_supply, buffer C against vddr (fF/V), ≤ 1.5 | 0.22 to 0.42 over the corners | | | extracted | met |
 | bias_start_soft, bias_start_ramp, bias_supply (≤ 0.4 %) | 1, 1, 0.15 to 0.29 % over the corners | | | schematic | met |
 | detect_open_vref, detect_zero_vref, detect_en_pulse | met at every corner | | | schematic | met |
-| detect_trip, trip (V), ≥ 0.65 | 0.62 | 0.64 | 0.73 | schematic | pending |
-| detect_trip_mismatch, 30 samples (V), ≥ 0.65 | 0.41 to 0.77 | – | – | schematic | pending |
-| detect_trip_fraction, ≤ 0.85 | 1.00 | none | 1.01 | schematic | pending |
+| detect_trip, trip (V), ≥ 0.65 | 0.615 | 0.625 | 0.634 | schematic | pending |
+| detect_trip_mismatch, 30 samples (V), ≥ 0.65 | 0.579 to 0.693 | – | – | schematic | pending |
+| detect_trip_fraction, ≤ 0.85 | 1.00 | 1.00 | 1.00 | extracted | pending |
 
-At slow the ring settles at about 0.59 Vpp at code 0, below the detector's trip of about 0.64 Vpp,
-so ready does not rise there and the start-up rows give no figure at slow. The phase row is the
-mean plus three sigma of the worst spacing over 30 samples.
+At slow the ring settles near 0.63 Vpp at code 0 in the start-up run, just above the detector's
+trip, so ready rises at 20.4 ns. On the drawn segment no tap reaches both rails into the mixer
+load: at typical they settle between 0.16 and 1.04 V. The amplifier rows are read from the amp
+bench, whose segment is the extracted one. The phase row is the mean plus three sigma of the
+worst spacing over 30 samples.
 
 ## Layout
 
@@ -96,7 +98,8 @@ its own switch, and two identical buffers. The line and stub sections stay outsi
 LVS. Magic's extraction gives one device a finger; `layout/merge_fingers.py` merges parallel
 fingers into one device each, keeping every parasitic capacitor, and the sign-off simulates that
 netlist (`extracted` in the configuration, which signoff checks against the schematic and against
-Magic's capacitance).
+Magic's capacitance). Both configurations place that netlist in all eight segments of the ring;
+the header, bias and detector are simulated from their schematics.
 
 ## Cost
 
@@ -121,6 +124,8 @@ make split       # pushing split into bias, buffers and ring at the three corner
 make crossings   # each block's shortest bench at the crossings of the ranges (design run)
 ```
 
+The design runs' results are kept in doc/records.rst with the commands that made them.
+
 `signoff run signoff/rtwo.toml` runs every bench at the typical, slow and fast corners, and the
 phase and trip benches over 30 mismatch samples. `signoff run signoff/segment.toml` checks the
 drawn segment. `.ci/run` installs what it uses, builds from source, runs the tests and both
@@ -131,7 +136,9 @@ value it oscillates at (`benches/preset.spice`) and the rotation with a 0.2 ns b
 current into the sixteen amplifier nodes, phased as a forward wave. Both are part of the
 testbench fixture, not of the IP. Every ring bench measures only from the first pair of
 consecutive 1 ns windows whose frequencies agree within 2 MHz, prints that drift, and prints no
-figure unless the forward wave is 20 dB above the backward one.
+figure unless the forward wave is 20 dB above the backward one. The pushing bench reads its two
+runs at vdd +/- 20 mV in the same two windows, once both agree within 0.4 MHz, so that the slow
+drift common to both drops out of the difference.
 
 ## Files
 
