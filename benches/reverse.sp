@@ -13,7 +13,7 @@ xb rtwo_bench vsup={vdd} code=0 kick=2m sense=-1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 3n
+tran 1p 2.5n
 wrdata reverse.txt all
 .endc
 .end

@@ -248,16 +248,17 @@ when en falls so that a short en-low pulse still clears ready.
 
 Run lengths
 ~~~~~~~~~~~
-The ring benches that start from the preset now run 5.5, 4 and 3 ns at slow, typical and fast,
-from the settling times of the drawn segment (3.0, 1.5 and 0.4 ns at most in the tune bench). The
-pushing runs are 8, 5.5 and 6 ns long for the tighter settling (5.2, 2.6 and 3.9 ns). The
-reverse runs are 3 ns, where the forward wave already leads by 46 to 53 dB (41 to 54 dB at 4 ns
-before). A phase preset taken from each sample's DC operating point less 0.105 V settled in 1.4
-to 2.5 ns and left one sample of 30 unsettled in a 4.5 ns run, so the phase bench keeps a first
-run that reads the common mode, now 0.8 ns long, and its measured run is 4 ns (12 samples settled
-in 1.4 to 1.6 ns). The start-up run lasts 21.5 ns at slow, the 20 ns that ready may take after en
-and the nanosecond after it, and 18.5 and 15 ns at typical and fast, where ready rises near 15
-and 11.5 ns.
+The ring benches that start from the preset now run 5, 4 and 3 ns at slow, typical and fast,
+from the settling times of the drawn segment (2.3, 1.5 and 0.4 ns at most in the tune bench). The
+pushing runs are 7, 5.5 and 5 ns long for the tighter settling (4.0, 2.6 and 1.1 ns). The
+reverse runs are 2.5 ns, where the forward wave already leads by over 40 dB at every corner. A
+phase preset taken from each sample's DC operating point less 0.105 V settled in 1.4 to 2.5 ns
+and left one sample of 30 unsettled in a 4.5 ns run, so the phase bench keeps a first run that
+reads the common mode, now 0.8 ns long, and its measured run is 3.8 ns (the 30 samples settle in
+1.4 to 1.6 ns). The start-up run lasts 21.5 ns at slow, the 20 ns that ready may take after en
+and the nanosecond after it, and 17 and 13 ns at typical and fast, where ready rises near 14.5
+and 11 ns. These lengths come from the clean-clone CI run before them, which used 164.5
+core-minutes.
 
 Tap buffers short of the rails on the drawn segment
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
