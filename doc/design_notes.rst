@@ -257,8 +257,8 @@ and left one sample of 30 unsettled in a 4.5 ns run, so the phase bench keeps a 
 reads the common mode, now 0.8 ns long, and its measured run is 3.8 ns (the 30 samples settle in
 1.4 to 1.6 ns). The start-up run lasts 21.5 ns at slow, the 20 ns that ready may take after en
 and the nanosecond after it, and 17 and 13 ns at typical and fast, where ready rises near 14.5
-and 11 ns. These lengths come from the clean-clone CI run before them, which used 164.5
-core-minutes.
+and 11 ns. These lengths come from a clean-clone CI run that used 164.5 core-minutes with
+the longer runs, and the run after them used 134.
 
 Tap buffers short of the rails on the drawn segment
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -215,7 +215,7 @@ Findings of the review of the second revision
      - G_b must stay under 0.5 G_f, or a saturated backward wave stays.
      - serious
      - G_b/G_f is 0.27 to 0.40 over the corners on the extracted segment, the larger of codes 0
-       and 15, with a 0.6 um route. A backward preset turns forward at every corner (+50 to +54 dB
+       and 15, with a 0.6 um route. A backward preset turns forward at every corner (+43 to +55 dB
        at the end of the reverse run).
      - ``amp_direction``, ``reverse`` bench
    * - Pushing budget at the limit

@@ -46,10 +46,10 @@ AC-coupled gates, so their line-side capacitance does not follow the supply.
 ## Results
 
 Every row of signoff/rtwo.toml is judged on the whole circuit with the extracted segment in all
-eight positions of the ring, and the header, bias and detector from their schematics, from one
-`signoff run signoff/rtwo.toml` of this revision on the final code. segment_code15 comes from
-`signoff run signoff/segment.toml` of the same revision. A dash is a corner at which the row is
-not run. The status is the sign-off's, and "pending" rows stand in signoff/pending with their
+eight positions of the ring, and the header, bias and detector from their schematics, from the
+`signoff run signoff/rtwo.toml` of the clean-clone `.ci/run` of the final code commit.
+segment_code15 comes from `signoff run signoff/segment.toml` in the same run. A dash is a corner
+at which the row is not run. The status is the sign-off's, and "pending" rows stand in signoff/pending with their
 reason and attempts.
 
 | Row | tt | slow | fast | Netlist | Status |
@@ -69,7 +69,7 @@ reason and attempts.
 | supply_power (mW), limit ≤ 30 | 28.95 | – | – | extracted | met |
 | powerdown_current (µA), limit ≤ 10 | – | – | 0.36 | extracted | met |
 | model_step, model_monotonic, model_agreement | | | | model | not built |
-| reverse_recovery, forward over backward after a backward preset (dB), ≥ 20 | 53.8 | 50.5 | 52.8 | extracted | met |
+| reverse_recovery, forward over backward after a backward preset (dB), ≥ 20 | 55.2 | 43.1 | 53.2 | extracted | met |
 | amp_gain_slow, forward pair conductance (mS), ≥ 2.2 | – | 4.19 | – | extracted | met |
 | amp_direction, G_b/G_f, ≤ 0.45 | 0.34 | 0.40 | 0.27 | extracted | met |
 | amp_growth_slow, forward growth at code 0 (Np/ns), ≥ 2 | – | 3.09 | – | extracted | met |
@@ -79,7 +79,7 @@ reason and attempts.
 | detect_open_vref, detect_zero_vref, detect_en_pulse | met at every corner | | | schematic | met |
 | detect_trip, trip (V), ≥ 0.65 | 0.615 | 0.625 | 0.634 | schematic | pending |
 | detect_trip_mismatch, 30 samples (V), ≥ 0.65 | 0.579 to 0.693 | – | – | schematic | pending |
-| detect_trip_fraction, ≤ 0.85 | 1.00 | 1.00 | 1.00 | extracted | pending |
+| detect_trip_fraction, ≤ 0.85 | 1.00 | 1.00 | 0.99 | extracted | pending |
 
 At slow the ring settles near 0.63 Vpp at code 0 in the start-up run, just above the detector's
 trip, so ready rises at 20.4 ns. On the drawn segment no tap reaches both rails into the mixer
@@ -103,11 +103,12 @@ the header, bias and detector are simulated from their schematics.
 
 ## Cost
 
-A clean-clone `.ci/run` of this revision took 1757 s on 8 cores and 191
-core-minutes of user time (`time .ci/run`), over the 160 core-minutes that a 2-core machine allows (listed as
-ci_cpu on the pending list). With KLU a simulated nanosecond of the whole ring costs about 30 s of
-one core, on the schematic and on the extracted segment alike (a 1 ns run of each with eight runs
-sharing the machine). The 30 phase samples of 7 ns are the largest share, about 90 core-minutes.
+A clean-clone `.ci/run` of this revision took 1312 s on 8 cores and 134 core-minutes of user
+time (`time .ci/run`), within the 160 core-minutes that a 2-core machine allows. With KLU a
+simulated nanosecond of the whole ring with the extracted segment costs about 23 s of one core (a
+4 ns power run at typical took 92 s, the machine shared). The 30 phase samples of 4.6 ns are the
+largest share, about 65 core-minutes, then the start-up runs (51.5 ns) and the tune and pushing
+runs (48 and 46 ns).
 
 ## Use
 
