@@ -41,24 +41,16 @@ def settle(time, values, window=1e-9, tolerance=2e6, step=0.1e-9, start=0.0):
 
     Returns that time and the two windows' frequencies. A record that never settles raises.
     """
-    span = time[-1] - start - 2 * window
-    if span < -1e-15:
-        raise WaveformError(f"record too short for two {window * 1e9:g} ns windows after {start * 1e9:g} ns")
-    for index in range(int(np.floor(max(span, 0.0) / step + 1e-6)) + 1):
-        begin = start + index * step
-        first = _window_frequency(time, values, begin, begin + window)
-        second = _window_frequency(time, values, begin + window, begin + 2 * window)
-        if abs(second - first) <= tolerance:
-            return begin, first, second
-    raise WaveformError(f"frequency still drifts by {abs(second - first) / 1e6:.1f} MHz in the last two windows")
+    begin, [(first, second)] = settle_together([(time, values)], window, tolerance, step, start)
+    return begin, first, second
 
 
 def settle_together(records, window=1e-9, tolerance=2e6, step=0.1e-9, start=0.0):
     """First time from which every record has two consecutive windows that agree within tolerance.
 
-    records holds (time, values) pairs. Returns that time and, for each record, its largest
-    difference between the two windows there. Runs compared in one window share their slow drift,
-    which then drops out of their difference.
+    records holds (time, values) pairs. Returns that time and each record's two window
+    frequencies there. Runs compared in one window share their slow drift, which then drops out
+    of their difference.
     """
     stop = min(time[-1] for time, _ in records)
     span = stop - start - 2 * window
@@ -66,14 +58,12 @@ def settle_together(records, window=1e-9, tolerance=2e6, step=0.1e-9, start=0.0)
         raise WaveformError(f"record too short for two {window * 1e9:g} ns windows after {start * 1e9:g} ns")
     for index in range(int(np.floor(max(span, 0.0) / step + 1e-6)) + 1):
         begin = start + index * step
-        drifts = []
-        for time, values in records:
-            first = _window_frequency(time, values, begin, begin + window)
-            second = _window_frequency(time, values, begin + window, begin + 2 * window)
-            drifts.append(second - first)
-        if max(abs(drift) for drift in drifts) <= tolerance:
-            return begin, drifts
-    worst = max(abs(drift) for drift in drifts)
+        windows = [(_window_frequency(time, values, begin, begin + window),
+                    _window_frequency(time, values, begin + window, begin + 2 * window))
+                   for time, values in records]
+        worst = max(abs(second - first) for first, second in windows)
+        if worst <= tolerance:
+            return begin, windows
     raise WaveformError(f"frequency still drifts by {worst / 1e6:.2f} MHz in the last two windows")
 
 

@@ -106,10 +106,10 @@ def paired(high, low):
     time would carry its own share of the slow drift into the difference.
     """
     records = [(waves.time, waves["a0p"] - waves["a0n"]) for waves in (high, low)]
-    begin, drifts = measure.settle_together(records, WINDOW, PUSH_DRIFT_HZ, start=PRESET_END)
+    begin, windows = measure.settle_together(records, WINDOW, PUSH_DRIFT_HZ, start=PRESET_END)
     states = [ring_state(waves, begin, begin + 2 * WINDOW) for waves in (high, low)]
-    for state, drift in zip(states, drifts):
-        state["drift"], state["settle"] = drift, begin
+    for state, (first, second) in zip(states, windows):
+        state["drift"], state["settle"] = second - first, begin
     return states
 
 

@@ -187,20 +187,20 @@ def test_settle_together_waits_for_the_slower_record(order):
     time = times(stop=6e-9)
     fast = (time, chirp(time, 50e6, 0.5e-9))
     slow = (time, chirp(time, 50e6, 1.0e-9))
-    begin, drifts = measure.settle_together([fast, slow][::order])
+    begin, windows = measure.settle_together([fast, slow][::order])
     alone = measure.settle(time, chirp(time, 50e6, 1.0e-9))[0]
     assert begin == pytest.approx(alone, abs=1e-12)
     assert begin > measure.settle(time, chirp(time, 50e6, 0.5e-9))[0]
-    assert len(drifts) == 2
+    assert len(windows) == 2
 
 
 def test_settle_together_at_a_tight_tolerance_waits_longer():
     time = times(stop=8e-9)
     records = [(time, chirp(time, 50e6, 0.5e-9))] * 2
     loose = measure.settle_together(records)[0]
-    tight, drifts = measure.settle_together(records, tolerance=0.4e6)
+    tight, windows = measure.settle_together(records, tolerance=0.4e6)
     assert tight > loose + 0.5e-9
-    assert max(abs(drift) for drift in drifts) <= 0.4e6
+    assert max(abs(second - first) for first, second in windows) <= 0.4e6
 
 
 def test_settle_together_fails_when_one_record_keeps_drifting():

@@ -149,7 +149,7 @@ drift common to both drops out of the difference.
 | netlist/ | SPICE levels: rtwo_tl (line, stub and route sections), rtwo_seg, rtwo_ring, rtwo_top |
 | layout/ | the segment's Magic script, its GDS fix-up, its picture and the finger merge |
 | benches/ | ngspice testbenches, the shared fixture with source impedances and mixer loads |
-| rtwo/ | Python measurements of the ring benches and the pushing split |
+| rtwo/ | Python measurements of the ring benches, the pushing split and the crossings table |
 | records/ | configurations of the design runs outside CI |
 | tests/ | tests of the measurements, own inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
