@@ -246,6 +246,13 @@ mirror let the input pair pull stage 1 up at release, and ready rose with vref o
 is now clamped for about 3 ns after en rises by a delayed copy of en, recharged within 0.2 ns
 when en falls so that a short en-low pulse still clears ready.
 
+Pushing split decks
+~~~~~~~~~~~~~~~~~~~
+The first ``make split`` stopped at once: its copies rename rtwo_seg, so signoff no longer
+supplied that cell's file and ngspice found no rtwo_amp. The split decks now include the three
+leaf netlists themselves. The schematic then needed more than 10 ns at slow to settle to 0.4 MHz
+per ns, so the split runs 16, 10 and 7 ns at slow, typical and fast.
+
 Run lengths
 ~~~~~~~~~~~
 The ring benches that start from the preset now run 5, 4 and 3 ns at slow, typical and fast,
