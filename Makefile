@@ -7,7 +7,7 @@ SEGMENT_LEAVES := rtwo_amp rtwo_bank rtwo_buf
 CELLS := rtwo_seg rtwo_header rtwo_bias rtwo_detect
 CONFIG := signoff/rtwo.toml
 
-.PHONY: all cells netlists test demo plots clean split crossings
+.PHONY: all cells netlists test demo plots clean split crossings code-change
 all: cells layout
 
 include layout/layout.mk
@@ -41,9 +41,19 @@ test:
 demo: cells
 	signoff sim $(CONFIG) startup --corner tt
 
-# document plots from the last sign-off run
-plots:
-	$(PYTHON) -m rtwo.plots startup build/signoff/rtwo/spec/startup/tt/startup.txt doc/startup_tt.png
+# DATASHEET PLOTS
+# Needs matplotlib (python3 -m pip install matplotlib), which .ci/run installs for the tests. RUN is the
+# sign-off run and SWEEP the record sweep that the plots read. The sweep's segment is read from
+# the cells.spice of its runs, or given as SWEEP_SEGMENT=extracted or schematic.
+RUN ?= build/signoff/rtwo
+SWEEP ?= build/records/sweep
+SWEEP_SEGMENT ?=
+
+plots: doc/rtwo_seg.png
+	$(PYTHON) -m rtwo.plots startup $(RUN)/spec/startup/slow/startup.txt doc/startup_slow.png
+	$(PYTHON) -m rtwo.plots taps $(RUN)/spec/tune/tt/tune_c8.txt doc/taps.png
+	$(PYTHON) -m rtwo.plots pushing $(RUN)/spec/pushing/tt doc/pushing.png
+	$(PYTHON) -m rtwo.plots tuning $(SWEEP) doc/tuning.png $(if $(SWEEP_SEGMENT),--segment $(SWEEP_SEGMENT))
 
 # DESIGN RUNS
 # Longer than CI allows. Each writes its table into doc/ with the command that made it.
@@ -57,6 +67,8 @@ split: cells
 	$(PYTHON) -m rtwo.split report build/split > build/split/table.md
 	cat build/split/table.md
 
+include records/records.mk
+
 crossings: cells layout
 	@mkdir -p build/crossings
 	for corner in ss_cold ss_hot ff_hot_low ff_cold_high ff_passives_wcs ss_passives_bcs; do \
@@ -65,3 +77,9 @@ crossings: cells layout
 		'signoff sim records/crossings.toml $$1 --corner $$0 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1'
 	$(PYTHON) -m rtwo.crossings build/crossings > build/crossings/table.md
 	cat build/crossings/table.md
+
+code-change: cells layout
+	@mkdir -p build/codechange
+	for corner in tt slow fast; do echo $$corner; done | xargs -P $(JOBS) -n 1 sh -c \
+		'signoff sim records/codechange.toml codechange --corner $$0 --out build/codechange/$$0 > build/codechange/$$0.log 2>&1'
+	grep -h "^codechange" build/codechange/*.log

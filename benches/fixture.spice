@@ -12,28 +12,34 @@ xroute tap vss cparasitic c=10f
 * 14 GHz into the sixteen amplifier nodes for the first 0.2 ns, forward for sense=1 and backward
 * for sense=-1, which presets the rotation.
 * noise adds a seeded Gaussian current of that rms value at every amplifier node.
-.subckt rtwo_bench vsup=1.2 code=8 en0=1 ten=0.2n bank_at_amp=0 vth=0.05 kick=1m sense=1 noise=0
+* driven=1 leaves out the supply and code sources, so that a deck can drive nsup and nb0 to nb3
+* with its own steps through the same 0.2 ohm, 0.5 nH and 50 ohm.
+.subckt rtwo_bench vsup=1.2 code=8 en0=1 ten=0.2n bank_at_amp=0 vth=0.05 kick=1m sense=1 noise=0 driven=0
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
 .param bit3={floor(code/8)-2*floor(code/16)}
 
 * supply
+.if (driven == 0)
 vsup nsup 0 {vsup}
+.endif
 rsup nsup nsl 0.2
 lsup nsl vdd 0.5n
 
 * control pins
 ven nen 0 pwl(0 {en0*vsup} {ten} {en0*vsup} {ten+50p} {vsup})
 ren nen en 50
-vb0 nb0 0 {bit0*vsup}
 rb0 nb0 b0 50
-vb1 nb1 0 {bit1*vsup}
 rb1 nb1 b1 50
-vb2 nb2 0 {bit2*vsup}
 rb2 nb2 b2 50
-vb3 nb3 0 {bit3*vsup}
 rb3 nb3 b3 50
+.if (driven == 0)
+vb0 nb0 0 {bit0*vsup}
+vb1 nb1 0 {bit1*vsup}
+vb2 nb2 0 {bit2*vsup}
+vb3 nb3 0 {bit3*vsup}
+.endif
 vref nref 0 {vth}
 rref nref vref 50
 

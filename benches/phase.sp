@@ -21,7 +21,7 @@ let line_cm = 0.5 * (v(xb.xtop.a0p) + v(xb.xtop.a0n))
 meas tran cm_found avg line_cm from=0.5n to=0.8n
 alterparam cm_first = $&cm_found
 reset
-tran 1p 3.8n
+tran 1p 3.7n
 wrdata phase.txt all
 .endc
 .end

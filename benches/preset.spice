@@ -7,5 +7,5 @@
 .ic v(xb.xtop.a0p)={cm_preset}
 
 * Run length of these benches. The settle rule needs two agreeing 1 ns windows after the ring has
-* settled, which takes up to about 2.3 ns at slow, 1.5 ns at typical and 0.9 ns at fast.
-.csparam tstop={vdd < 1.17 ? 5e-9 : (vdd > 1.23 ? 3e-9 : 4e-9)}
+* settled, which takes up to 2.3 ns at slow, 1.5 ns at typical and 0.4 ns at fast.
+.csparam tstop={vdd < 1.17 ? 4.5e-9 : (vdd > 1.23 ? 2.6e-9 : 3.7e-9)}

@@ -13,7 +13,7 @@ xb rtwo_bench vsup={vdd+step} code=8 bank_at_amp={place}
 * The comparison with amplifier-placed banks is a row at the typical corner only, so those two
 * runs are made only there. Both runs of a pair are read in one window once each has settled to
 * 0.4 MHz per ns, which takes about 2.6 ns at typical, 4 ns at slow and 1.1 ns at fast.
-.csparam tpush={vdd < 1.17 ? 7e-9 : (vdd > 1.23 ? 5e-9 : 5.5e-9)}
+.csparam tpush={vdd < 1.17 ? 6.2e-9 : (vdd > 1.23 ? 3.3e-9 : 4.8e-9)}
 
 .control
 set wr_singlescale

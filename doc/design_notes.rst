@@ -255,17 +255,23 @@ per ns, so the split runs 16, 10 and 7 ns at slow, typical and fast.
 
 Run lengths
 ~~~~~~~~~~~
-The ring benches that start from the preset now run 5, 4 and 3 ns at slow, typical and fast,
-from the settling times of the drawn segment (2.3, 1.5 and 0.4 ns at most in the tune bench). The
-pushing runs are 7, 5.5 and 5 ns long for the tighter settling (4.0, 2.6 and 1.1 ns). The
+The ring benches that start from the preset now run 4.5, 3.7 and 2.6 ns at slow, typical and
+fast, from the settling times of the drawn segment (2.3, 1.5 and 0.4 ns at most in the tune
+bench). The pushing runs are 6.2, 4.8 and 3.3 ns long for the tighter settling (4.0, 2.6 and 1.1
+ns). Each length holds the latest settling of the last clean-clone CI run, the two windows and
+0.1 to 0.2 ns more. The runs are repeatable, and every figure is read from the first settled
+window, so a shorter run gives the same figures, and a run that no longer settles fails its
+bench. The
 reverse runs are 2.5 ns, where the forward wave already leads by over 40 dB at every corner. A
 phase preset taken from each sample's DC operating point less 0.105 V settled in 1.4 to 2.5 ns
 and left one sample of 30 unsettled in a 4.5 ns run, so the phase bench keeps a first run that
-reads the common mode, now 0.8 ns long, and its measured run is 3.8 ns (the 30 samples settle in
+reads the common mode, now 0.8 ns long, and its measured run is 3.7 ns (the 30 samples settle in
 1.4 to 1.6 ns). The start-up run lasts 21.5 ns at slow, the 20 ns that ready may take after en
 and the nanosecond after it, and 17 and 13 ns at typical and fast, where ready rises near 14.5
-and 11 ns. These lengths come from a clean-clone CI run that used 164.5 core-minutes with
-the longer runs, and the run after them used 134.
+and 11 ns. The first lengths came from a clean-clone CI run that used 164.5 core-minutes with
+longer runs, and the run after them used 134. The model bench and its planted fault added 24
+runs of the ring at each of the three corners, which is why the lengths were cut to the settling
+times.
 
 Tap buffers short of the rails on the drawn segment
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -276,6 +282,22 @@ the ring runs faster. A 4.8 um NMOS (from 6 um) lowered the power to 28.95 mW bu
 1.04 V. A 24 um PMOS with a 6 um NMOS gave 0.10 to 1.05 V at 30.43 mW, and with a 5.4 um NMOS 0.14
 to 1.05 V at 29.87 mW, while its larger gate cut the line swing from 0.74 to 0.70 Vpp. The buffer
 keeps the 4.8 um NMOS for the power row, and main_typical stays open.
+
+Model bench read a ring whose code stepped while running
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model bench was first one transient per corner that stepped the code pins from 15 to 14, 13,
+11, 7 and 8 and then the supply, to share one preset's settling among the eight conditions.
+From code 15 to 14 the ring settled within 1 ns, but every step that sets one bit and clears
+another sent the frequency up toward code 15's before it came down, and a step through bit 3
+took the swing from 0.82 to 0.35 Vpp at typical. The switch that turns on crosses a high-loss
+state while its gate charges through its rhigh gate resistor, and the one that turns off takes
+its capacitors away at once. Those conditions needed up to 6 ns to settle, so a stepped run
+cost more than separate ones. The bench now makes each condition a run of its own from the
+preset, 4.5, 3.7 and 2.6 ns long at slow, typical and fast, which holds the preset's settling
+(up to 2.3, 1.5 and 0.4 ns over the eight runs) and the two windows. The runs are split over two
+decks that ngspice runs side by side, so that the slow corner's eight runs, the longest single
+job of the sign-off and of its planted fault, take about 6 minutes instead of 12. The same behaviour of a code
+change while running is recorded with ``make code-change`` (doc/records.rst).
 
 Recorded attempts on open rows
 ------------------------------

@@ -114,10 +114,12 @@ Findings of the second review
      - Extraction that adds 5 fF per segment moves code 8 by about 300 MHz, while a model fitted
        and compared on the schematic still agrees with itself.
      - serious
-     - Not built yet. The model bench must include the extracted rtwo_seg netlist in its fitting
-       runs and in its code 8 comparison, and fail when that netlist is missing. This rule stands
-       with the model's entry on the pending list.
-     - model rows, once the model bench exists
+     - The model bench (``rtwo/modelbench.py``) lists the four cells of the ring in its
+       configuration entry, so its netlist holds the extracted rtwo_seg at the corner being
+       judged. Its fitting runs and its code 8 run use that netlist, and it stops with a message
+       when the netlist holds rtwo_seg from its schematic or not at all (tests/test_model.py).
+     - model_step, model_monotonic and model_agreement at every corner; the planted fault
+       ``code_bits_crossed``
 
 Findings of the review of the first cut
 ---------------------------------------

@@ -194,6 +194,40 @@ def reverse(folder):
     return {"forward_db": measure.forward_ratio_db(nodes), "f_ghz": freq / 1e9}
 
 
+CODE_STEPS = [(4e-9, 0), (12e-9, 15), (20e-9, 7), (28e-9, 8)]  # time, new code; code 15 before
+EDGE = 50e-12
+ENVELOPE = 0.1e-9
+
+
+def code_steps(waves, steps=CODE_STEPS):
+    """What each code step of a running ring does until the next one.
+
+    The least swing at segment 0 in 0.1 ns windows, the time ready spends low, and the frequency,
+    its drift and the direction over the last two 1 ns windows before the next step.
+    """
+    supply = float(np.mean(waves["vdd"]))
+    figures = {}
+    ends = [time for time, _ in steps[1:]] + [waves.time[-1]]
+    for (start, code), end in zip(steps, ends):
+        part = waves.window(start, end)
+        _, spans = measure.envelope(part.time, part["a0p"], ENVELOPE)
+        low = part["ready"] < supply / 2
+        differential = part["a0p"] - part["a0n"]
+        first = measure._window_frequency(part.time, differential, end - 2 * WINDOW, end - WINDOW)
+        last = measure._window_frequency(part.time, differential, end - WINDOW, end)
+        state = ring_state(waves, end - 2 * WINDOW, end)
+        figures[f"to{code}_swing_min_v"] = float(np.min(spans))
+        figures[f"to{code}_ready_low_ns"] = float(np.sum(np.diff(part.time)[low[:-1]])) * 1e9
+        figures[f"to{code}_f_end_ghz"] = last / 1e9
+        figures[f"to{code}_drift_end_mhz"] = (last - first) / 1e6
+        figures[f"to{code}_forward_db"] = state["forward_db"]
+    return figures
+
+
+def codechange(folder):
+    return code_steps(load(folder / "codechange.txt"))
+
+
 def amp_table(folder, code, sense):
     table = load(folder / f"amp_c{code}_{sense}.txt", scale="frequency")
     wave = table["wave_re"] + 1j * table["wave_im"]
@@ -234,7 +268,8 @@ def amp(folder):
     return figures
 
 
-BENCHES = {"tune": tune, "tune15": tune15, "pushing": pushing, "phase": phase, "power": power, "startup": startup, "reverse": reverse, "amp": amp, "split": split}
+BENCHES = {"tune": tune, "tune15": tune15, "pushing": pushing, "phase": phase, "power": power, "startup": startup, "reverse": reverse, "amp": amp, "split": split,
+           "codechange": codechange}
 
 
 def main(argv):

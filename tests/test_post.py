@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -282,3 +284,76 @@ def test_pushing_fails_on_runs_too_short_to_settle(tmp_path, capsys):
     code, values = figures(capsys, "pushing", folder)
     assert code == 1
     assert values == {}
+
+
+# CODE CHANGE WHILE RUNNING
+
+def stepped_ring(steps, freqs, dips, stop=36e-9, extra=None):
+    """A forward ring that changes frequency at each step time, its swing dipping there by dips[i].
+
+    ready falls while the swing is below half its steady value; extra adds to the phase.
+    """
+    time = times(stop=stop, step=1.4e-12)
+    bounds = [0.0] + [start for start, _ in steps] + [stop + 1e-9]
+    freq = np.select([(time >= low) & (time < high) for low, high in zip(bounds[:-1], bounds[1:])], freqs)
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(freq[1:] * np.diff(time))])
+    if extra is not None:
+        phase = phase + extra
+    envelope = np.ones_like(time)
+    for (start, _), dip in zip(steps, dips):
+        envelope -= dip * np.exp(-((time - start - 0.5e-9) / 0.3e-9) ** 2)
+    columns = {"vdd": np.full_like(time, SUPPLY)}
+    for position in range(16):
+        segment, conductor = position % 8, "p" if position < 8 else "n"
+        columns[f"a{segment}{conductor}"] = 0.6 + 0.4 * envelope * np.cos(phase - np.pi * position / 8)
+    for tap in range(8):
+        columns[f"tap{tap}"] = 0.6 + 0.6 * np.tanh(8 * np.cos(phase - np.pi * tap / 4)) / np.tanh(8)
+    columns["ready"] = np.where(envelope > 0.5, SUPPLY, 0.0)
+    return time, columns
+
+
+@pytest.mark.parametrize("dips", [(0.1, 0.2, 0.7, 0.3), (0.7, 0.3, 0.1, 0.2)])
+def test_code_steps_find_each_dip_and_frequency(tmp_path, dips):
+    freqs = [15.2e9, 12.6e9, 15.2e9, 13.8e9, 13.95e9]
+    time, columns = stepped_ring(post.CODE_STEPS, freqs, dips)
+    write(tmp_path / "codechange.txt", time, columns)
+    figures = post.codechange(tmp_path)
+    for (_, code), freq, dip in zip(post.CODE_STEPS, freqs[1:], dips):
+        assert figures[f"to{code}_f_end_ghz"] == pytest.approx(freq / 1e9, rel=1e-5)
+        assert abs(figures[f"to{code}_drift_end_mhz"]) < 0.5
+        assert figures[f"to{code}_swing_min_v"] == pytest.approx(0.8 * (1 - dip), abs=0.03)
+        assert figures[f"to{code}_forward_db"] > 40
+    worst = post.CODE_STEPS[int(np.argmax(dips))][1]
+    # the envelope 1 - 0.7 exp(-(t / 0.3 ns)^2) lies below one half for 2 x 0.3 sqrt(ln 1.4) ns
+    assert figures[f"to{worst}_ready_low_ns"] == pytest.approx(0.6 * np.sqrt(np.log(1.4)), abs=0.02)
+    assert min(figures[f"to{code}_ready_low_ns"] for _, code in post.CODE_STEPS) == 0.0
+
+
+@pytest.mark.parametrize("rate", [10e6, -10e6])
+def test_code_steps_report_a_drift_with_its_sign(tmp_path, rate):
+    # after the step to code 7 the frequency still moves by rate per ns
+    freqs = [15.2e9, 12.6e9, 15.2e9, 13.8e9, 13.95e9]
+    time, _ = stepped_ring(post.CODE_STEPS, freqs, (0, 0, 0, 0))
+    start, end = post.CODE_STEPS[2][0], post.CODE_STEPS[3][0]
+    span = np.clip(time, start, end) - start
+    extra = 2 * np.pi * 0.5 * rate / 1e-9 * span ** 2
+    shifted = stepped_ring(post.CODE_STEPS, freqs, (0, 0, 0, 0), extra=extra)[1]
+    write(tmp_path / "codechange.txt", time, shifted)
+    figures = post.codechange(tmp_path)
+    assert figures["to7_drift_end_mhz"] == pytest.approx(rate / 1e6, rel=0.05)
+    assert abs(figures["to0_drift_end_mhz"]) < 0.5
+
+
+def test_code_steps_match_the_deck():
+    deck = (Path(__file__).parent.parent / "records/codechange.sp").read_text()
+    line = next(line for line in deck.splitlines() if line.startswith("vb3 "))
+    for start, _ in post.CODE_STEPS:
+        assert f" {start * 1e9:g}n " in line
+
+
+def test_code_steps_without_ready_fail(tmp_path):
+    time, columns = stepped_ring(post.CODE_STEPS, [15e9] * 5, (0, 0, 0, 0))
+    del columns["ready"]
+    write(tmp_path / "codechange.txt", time, columns)
+    with pytest.raises(post.WaveformError, match="ready"):
+        post.codechange(tmp_path)

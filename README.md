@@ -40,7 +40,7 @@ AC-coupled gates, so their line-side capacitance does not follow the supply.
 | en | in | 1 runs the ring, 0 powers it down |
 | code[3:0] | in | tuning code, 0 is the lowest frequency, a set bit removes its capacitor |
 | vref | in | detector threshold from the bench, 0.05 V at every corner; open means never ready |
-| ready | out | high while the ring swing is above the trip level, low whenever en is low |
+| ready | out | rises once the ring swing crosses the trip level, holds through short dips, low whenever en is low |
 | tap0 ... tap7 | out | tapk lags tap0 by k × 45 degrees |
 
 ## Results
@@ -68,7 +68,9 @@ reason and attempts.
 | main_corners, good taps, limit 8 | 0 | 0 | 0 | extracted | pending |
 | supply_power (mW), limit ≤ 30 | 28.95 | – | – | extracted | met |
 | powerdown_current (µA), limit ≤ 10 | – | – | 0.36 | extracted | met |
-| model_step, model_monotonic, model_agreement | | | | model | not built |
+| model_step, largest step of the model's table (MHz), ≤ 250 | 233 | 241 | 217 | model | met |
+| model_monotonic, smallest step of the model's table (MHz), ≥ 0 | 135 | 135 | 132 | model | met |
+| model_agreement, model against transistors at code 8 (%), ≤ 2 | 0.17 | 0.13 | 0.15 | model, extracted | met |
 | reverse_recovery, forward over backward after a backward preset (dB), ≥ 20 | 55.2 | 43.1 | 53.2 | extracted | met |
 | amp_gain_slow, forward pair conductance (mS), ≥ 2.2 | – | 4.19 | – | extracted | met |
 | amp_direction, G_b/G_f, ≤ 0.45 | 0.34 | 0.40 | 0.27 | extracted | met |
@@ -84,7 +86,10 @@ reason and attempts.
 At slow the ring settles near 0.63 Vpp at code 0 in the start-up run, just above the detector's
 trip, so ready rises at 20.4 ns. On the drawn segment no tap reaches both rails into the mixer
 load: at typical they settle between 0.16 and 1.04 V. The amplifier rows are read from the amp
-bench, whose segment is the extracted one. The phase row is the mean plus three sigma of the
+bench, whose segment is the extracted one. The model rows come from the model bench, which fits
+the behavioural model of `rtwo/model.py` to eight runs of the whole circuit on the extracted
+segment at the corner being judged and compares its code 8 with the transistor run of code 8
+(doc/datasheet.rst gives the model's 16-code table). The phase row is the mean plus three sigma of the
 worst spacing over 30 samples.
 
 ## Layout
@@ -119,13 +124,20 @@ list (`signoff/pending`).
 
 ```
 make             # leaf netlists from xschem, the segment's GDS and its merged extraction
-make test        # tests of the Python measurements
+make test        # tests of the Python measurements and the model
 make demo        # start-up from power-down at typical
+make plots       # datasheet plots from the last sign-off run and the record sweep (needs matplotlib)
 make split       # pushing split into bias, buffers and ring at the three corners (design run)
 make crossings   # each block's shortest bench at the crossings of the ranges (design run)
+make sweep       # all 16 codes at the three corners against the model's table (record)
+make startup-seeds     # start-up at slow over eight noise seeds (record)
+make startup-mismatch  # start-up at slow over ten mismatch samples (record)
+make reverse-record    # the reverse bench of a sign-off run restated (record)
+make code-change       # the code stepped while the ring runs, at the three corners (record)
 ```
 
-The design runs' results are kept in doc/records.rst with the commands that made them.
+The design runs' and records' results are kept in doc/records.rst with the commands that made
+them. doc/datasheet.rst is the datasheet.
 
 `signoff run signoff/rtwo.toml` runs every bench at the typical, slow and fast corners, and the
 phase and trip benches over 30 mismatch samples. `signoff run signoff/segment.toml` checks the
@@ -149,8 +161,8 @@ drift common to both drops out of the difference.
 | netlist/ | SPICE levels: rtwo_tl (line, stub and route sections), rtwo_seg, rtwo_ring, rtwo_top |
 | layout/ | the segment's Magic script, its GDS fix-up, its picture and the finger merge |
 | benches/ | ngspice testbenches, the shared fixture with source impedances and mixer loads |
-| rtwo/ | Python measurements of the ring benches, the pushing split and the crossings table |
+| rtwo/ | Python measurements of the ring benches, the behavioural model and its bench, the record tables and the plots |
 | records/ | configurations of the design runs outside CI |
 | tests/ | tests of the measurements, own inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design notes, recorded design runs |
+| doc/ | datasheet, design review, design notes, recorded design runs, plots |
