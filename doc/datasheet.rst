@@ -16,8 +16,9 @@ forward wave sees most of the gain and a ring started backward turns forward. A 
 with an RC soft start powers the ring and the buffers down. A constant-gm reference biases the
 amplifiers' AC-coupled PMOS gates and the tap buffers. A rectifier and comparator on the line's
 common mode raises ready once the swing has crossed a trip level set by vref. Buffers on both
-conductors of segments 0, 2, 4 and 6 give the eight taps; the same buffers on the other four
-segments are unloaded dummies, so every segment loads the line alike.
+conductors of segments 0, 2, 4 and 6 give the eight taps. The other four segments carry the same
+buffers with unloaded outputs, and every tap spacing spans one loaded and one unloaded segment,
+so the spacings stay equal.
 
 The segment cell rtwo_seg (amplifier, bank, two buffers and local decap) is drawn in Magic and
 extracted. The line, stub and route sections are lumped RLCG models outside the drawn core.
@@ -95,7 +96,7 @@ Operating conditions
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of this revision (``signoff run
+Every figure below comes from the clean-clone CI run of commit 34ec7f8 (``signoff run
 signoff/rtwo.toml``), unless its source says otherwise. "Extracted" means the whole circuit with
 the extracted segment in all eight positions of the ring and the header, bias and detector from
 their schematics. "Model" means the behavioural model of ``rtwo/model.py``, fitted by the model

@@ -271,7 +271,10 @@ and the nanosecond after it, and 17 and 13 ns at typical and fast, where ready r
 and 11 ns. The first lengths came from a clean-clone CI run that used 164.5 core-minutes with
 longer runs, and the run after them used 134. The model bench and its planted fault added 24
 runs of the ring at each of the three corners, which is why the lengths were cut to the settling
-times.
+times. The clean-clone run with the model bench then used 193 core-minutes. It ran four
+simulations at a time, and a simulated nanosecond cost the same CPU as with eight (about 23 s at
+typical and 27 s with mismatch), so the number at a time is back to signoff's default, and the
+CPU stays over the 160 core-minutes on the pending list.
 
 Tap buffers short of the rails on the drawn segment
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -308,9 +308,9 @@ the report step was then run on its own.
 Recovery from a backward wave
 -----------------------------
 
-``make reverse-record REVERSE_RUN=/work/ci-check/build/signoff/rtwo/spec/reverse`` restates the
+``make reverse-record REVERSE_RUN=/work/ci-final/build/signoff/rtwo/spec/reverse`` restates the
 reverse bench of the sign-off configuration from its run folder
-``/work/ci-check/build/signoff/rtwo/spec/reverse``. The ring at code 0 is preset backward with twice
+``/work/ci-final/build/signoff/rtwo/spec/reverse``. The ring at code 0 is preset backward with twice
 the usual kick, and the direction (forward over backward wave) and frequency are read over the last
 nanosecond of the 2.5 ns run. The row asks for at least 20 dB.
 

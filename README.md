@@ -47,7 +47,7 @@ AC-coupled gates, so their line-side capacitance does not follow the supply.
 
 Every row of signoff/rtwo.toml is judged on the whole circuit with the extracted segment in all
 eight positions of the ring, and the header, bias and detector from their schematics, from the
-`signoff run signoff/rtwo.toml` of the clean-clone `.ci/run` of the final code commit.
+`signoff run signoff/rtwo.toml` of the clean-clone `.ci/run` of commit 34ec7f8.
 segment_code15 comes from `signoff run signoff/segment.toml` in the same run. A dash is a corner
 at which the row is not run. The status is the sign-off's, and "pending" rows stand in signoff/pending with their
 reason and attempts.
@@ -108,12 +108,14 @@ the header, bias and detector are simulated from their schematics.
 
 ## Cost
 
-A clean-clone `.ci/run` of this revision took 1312 s on 8 cores and 134 core-minutes of user
-time (`time .ci/run`), within the 160 core-minutes that a 2-core machine allows. With KLU a
-simulated nanosecond of the whole ring with the extracted segment costs about 23 s of one core (a
-4 ns power run at typical took 92 s, the machine shared). The 30 phase samples of 4.6 ns are the
-largest share, about 65 core-minutes, then the start-up runs (51.5 ns) and the tune and pushing
-runs (48 and 46 ns).
+The clean-clone `.ci/run` of the commit that brought in the model bench (34ec7f8) took 2951 s and
+193 core-minutes of user time (`time .ci/run`), over the 160 core-minutes that a 2-core machine
+allows, so `ci_cpu` stands on the pending list. That run started four simulations at a time; the
+CPU per simulated nanosecond was the same as with eight, so `.ci/run` is back to signoff's
+default, which ran the revision before in 1312 s. A simulated nanosecond of the whole ring with
+the extracted segment costs about 23 s of one core at typical and 27 s with mismatch. The model
+bench and its planted fault take 63 core-minutes (eight runs at each corner, twice), the 30 phase
+samples 60, start-up 20, tune 17 and pushing 13.
 
 ## Use
 
