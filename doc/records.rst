@@ -285,17 +285,17 @@ Failed runs:
 
 - sample 20001: mismatch slow mismatch: 1 of 2 runs failed: the post of bench mismatch exited with
   1: error:
-  /work/main/build/records/startup-mismatch/draw2/spec/mismatch/slow_sample_20001/startup.txt: ready
+  build/records/startup-mismatch/draw2/spec/mismatch/slow_sample_20001/startup.txt: ready
   never rises in the 21.3 ns after en; see
   build/records/startup-mismatch/draw2/spec/mismatch/slow_sample_20001/post.log
 - sample 30001: mismatch slow mismatch: 1 of 2 runs failed: the post of bench mismatch exited with
   1: error:
-  /work/main/build/records/startup-mismatch/draw3/spec/mismatch/slow_sample_30001/startup.txt: ready
+  build/records/startup-mismatch/draw3/spec/mismatch/slow_sample_30001/startup.txt: ready
   never rises in the 21.3 ns after en; see
   build/records/startup-mismatch/draw3/spec/mismatch/slow_sample_30001/post.log
 - sample 40001: mismatch slow mismatch: 1 of 2 runs failed: the post of bench mismatch exited with
   1: error:
-  /work/main/build/records/startup-mismatch/draw4/spec/mismatch/slow_sample_40001/startup.txt: ready
+  build/records/startup-mismatch/draw4/spec/mismatch/slow_sample_40001/startup.txt: ready
   never rises in the 21.3 ns after en; see
   build/records/startup-mismatch/draw4/spec/mismatch/slow_sample_40001/post.log
 
@@ -308,9 +308,10 @@ the report step was then run on its own.
 Recovery from a backward wave
 -----------------------------
 
-``make reverse-record REVERSE_RUN=/work/ci-final/build/signoff/rtwo/spec/reverse`` restates the
-reverse bench of the sign-off configuration from its run folder
-``/work/ci-final/build/signoff/rtwo/spec/reverse``. The ring at code 0 is preset backward with twice
+``make reverse-record REVERSE_RUN=../ci-final/build/signoff/rtwo/spec/reverse`` restates the reverse
+bench of the sign-off configuration from its run folder
+``../ci-final/build/signoff/rtwo/spec/reverse``, the clean-clone CI run of commit 34ec7f8 beside
+the repository. The ring at code 0 is preset backward with twice
 the usual kick, and the direction (forward over backward wave) and frequency are read over the last
 nanosecond of the 2.5 ns run. The row asks for at least 20 dB.
 

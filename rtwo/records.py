@@ -219,9 +219,8 @@ def failure_text(log, error):
     """What a failed run says: signoff's own failure line from its job log, else the error found here."""
     log = Path(log)
     first = log.read_text().splitlines()[:1] if log.is_file() else []
-    if first and ("exited with" in first[0] or "error" in first[0].lower()):
-        return first[0].strip()
-    return str(error)
+    text = first[0].strip() if first and ("exited with" in first[0] or "error" in first[0].lower()) else str(error)
+    return text.replace(f"{ROOT}/", "")
 
 
 def read_run(out, bench, log_name, needed):

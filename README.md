@@ -112,7 +112,8 @@ The clean-clone `.ci/run` of the commit that brought in the model bench (34ec7f8
 193 core-minutes of user time (`time .ci/run`), over the 160 core-minutes that a 2-core machine
 allows, so `ci_cpu` stands on the pending list. That run started four simulations at a time; the
 CPU per simulated nanosecond was the same as with eight, so `.ci/run` is back to signoff's
-default, which ran the revision before in 1312 s. A simulated nanosecond of the whole ring with
+default. The clean-clone run of 59a4060 with that default took 1875 s and 200 core-minutes, with
+the same sign-off table. A simulated nanosecond of the whole ring with
 the extracted segment costs about 23 s of one core at typical and 27 s with mismatch. The model
 bench and its planted fault take 63 core-minutes (eight runs at each corner, twice), the 30 phase
 samples 60, start-up 20, tune 17 and pushing 13.
