@@ -5,9 +5,9 @@
 
 b_i is bit i of the code; a set bit switches its capacitors off the line, so code 15 is the
 highest frequency. N is the number of segments: the wave passes the Moebius ring twice in a
-period. L_seg is the line model's differential inductance of one segment; C_fixed and dC_i
-are fitted from transistor runs at the corner's supply V0, and k_push from runs of one code
-at V0 +/- 20 mV.
+period. L_seg is the line model's differential inductance of one segment. dC_i come from the
+ring's small-signal resonance at its operating point at the corner's supply V0, C_fixed from
+the oscillating ring at code 15, and k_push from one code oscillating at V0 and 20 mV above.
 """
 
 import csv
@@ -25,9 +25,10 @@ L_PER_100UM = 60e-12  # lself of netlist/rtwo_tl.spice for 100 um of one conduct
 K_LINE = 0.35  # coupling of the two conductors in netlist/rtwo_tl.spice
 L_SEG = L_PER_100UM * SEG_LEN_UM / 100.0 * (1.0 - K_LINE)  # H, differential, per conductor
 FIT_CODES = (15, 14, 13, 11, 7)  # all bits set, then each bit cleared alone
+FIXED_CODE = 15  # every bank capacitor off
 SAME_SUPPLY_V = 1e-3
 COLUMNS = ("code", "vdd_v", "freq_hz", "use")
-USES = ("fit", "check")
+USES = ("ac", "fit", "check")
 
 
 class ModelError(Exception):
@@ -80,35 +81,44 @@ class Run:
 
 
 def fit(runs, V0, L_seg=L_SEG, offsets_deg=None):
-    """C_fixed and dC_i from the runs at V0, k_push from the runs of one code off V0.
+    """C_fixed, dC_i and k_push from the runs of one corner.
 
-    Only runs marked 'fit' are used. C(code) = C_fixed + sum (1 - b_i) dC_i is solved by least
-    squares over the codes at V0, which must include all of FIT_CODES. Each code run at two
-    supplies off V0 gives k_push from the ratio of its two frequencies, so the fitted C does not
-    enter it; several such codes are averaged.
+    The runs marked ac are the small-signal resonance of the ring at its operating point, one for
+    each of FIT_CODES at V0. C(code) = C_ss + sum (1 - b_i) dC_i is solved over them by least
+    squares for the bank's dC_i. The oscillating ring carries more capacitance than the
+    small-signal one, nearly all of it in the amplifiers and buffers, so C_fixed is taken from
+    the transient run of FIXED_CODE at V0 marked fit, where every bank capacitor is off. k_push
+    comes from the ratio of two transient runs of one code, one at V0 and one off it, so the
+    fitted C does not enter it; several such codes are averaged.
     """
-    fitting = [run for run in runs if run.use == "fit"]
-    nominal = [run for run in fitting if abs(run.vdd_v - V0) < SAME_SUPPLY_V]
-    missing = sorted(set(FIT_CODES) - {run.code for run in nominal}, reverse=True)
+    small = [run for run in runs if run.use == "ac" and abs(run.vdd_v - V0) < SAME_SUPPLY_V]
+    missing = sorted(set(FIT_CODES) - {run.code for run in small}, reverse=True)
     if missing:
-        raise ModelError(f"no fit run at {V0:g} V of code {', '.join(map(str, missing))}")
-    rows = np.array([[1.0] + [1.0 - b for b in bits(run.code)] for run in nominal])
-    values = np.array([capacitance(run.freq_hz, L_seg) for run in nominal])
+        raise ModelError(f"no ac run at {V0:g} V of code {', '.join(map(str, missing))}")
+    rows = np.array([[1.0] + [1.0 - b for b in bits(run.code)] for run in small])
+    values = np.array([capacitance(run.freq_hz, L_seg) for run in small])
     solution, *_ = np.linalg.lstsq(rows, values, rcond=None)
+    dC = tuple(float(x) for x in solution[1:])
+
+    oscillating = [run for run in runs if run.use in ("fit", "check")]
+    fixed = [run for run in oscillating if run.use == "fit" and run.code == FIXED_CODE
+             and abs(run.vdd_v - V0) < SAME_SUPPLY_V]
+    if len(fixed) != 1:
+        raise ModelError(f"need one fit run of code {FIXED_CODE} at {V0:g} V, found {len(fixed)}")
+    C_fixed = capacitance(fixed[0].freq_hz, L_seg)
+
     pushes = []
-    for code in sorted({run.code for run in fitting if abs(run.vdd_v - V0) >= SAME_SUPPLY_V}):
-        off = sorted((run for run in fitting if run.code == code and abs(run.vdd_v - V0) >= SAME_SUPPLY_V),
-                     key=lambda run: run.vdd_v)
-        if len(off) != 2 or off[0].vdd_v >= V0 or off[1].vdd_v <= V0:
-            raise ModelError(f"code {code} needs one fit run above and one below {V0:g} V")
-        low, high = off
-        ratio = high.freq_hz / low.freq_hz
-        pushes.append((ratio - 1) / ((high.vdd_v - V0) - ratio * (low.vdd_v - V0)))
+    for run in oscillating:
+        if run.use != "fit" or abs(run.vdd_v - V0) < SAME_SUPPLY_V:
+            continue
+        nominal = [other for other in oscillating if other.code == run.code and abs(other.vdd_v - V0) < SAME_SUPPLY_V]
+        if len(nominal) != 1:
+            raise ModelError(f"code {run.code} off {V0:g} V needs one transient run of the same code at {V0:g} V")
+        pushes.append((run.freq_hz / nominal[0].freq_hz - 1) / (run.vdd_v - V0))
     if not pushes:
-        raise ModelError(f"no pair of fit runs off {V0:g} V for k_push")
+        raise ModelError(f"no fit run off {V0:g} V for k_push")
     offsets = tuple(offsets_deg) if offsets_deg is not None else (0.0,) * 8
-    return Model(V0=V0, C_fixed=float(solution[0]), dC=tuple(float(x) for x in solution[1:]),
-                 k_push=float(np.mean(pushes)), L_seg=L_seg, offsets_deg=offsets)
+    return Model(V0=V0, C_fixed=C_fixed, dC=dC, k_push=float(np.mean(pushes)), L_seg=L_seg, offsets_deg=offsets)
 
 
 def steps(table):

@@ -1,14 +1,16 @@
-"""Model bench: transistor runs of the ring on the extracted segment, the model's fit and its check.
+"""Model bench: runs of the ring on the extracted segment, the model's fit and its check.
 
     python3 -m rtwo.modelbench              a command bench of signoff, one corner a call
     python3 -m rtwo.modelbench report DIR V the figures again from the tables in DIR, at vdd V
 
-Two ngspice decks, four runs each, run every condition of CONDITIONS from the forward preset
-of the other ring benches: codes 15, 14, 13, 11 and 7 and code 8 at the corner's vdd, and code
-8 at vdd + 20 mV and vdd - 20 mV. Each run is read once it has settled by the benches' rule, two consecutive
-1 ns windows within 2 MHz. The runs marked fit give C_fixed, dC_i and k_push (rtwo.model);
-code 8 at vdd is the transistor run that the model's code 8 is compared with. Each run's
-frequency goes into runs.csv, the model's table into table.csv.
+One deck reads the ring's small-signal resonance at its operating point at codes 15, 14, 13,
+11 and 7, from a forward wave of currents into the sixteen amplifier nodes, as the amp bench
+does. Three decks, side by side, run the oscillating ring from the forward preset of the other
+ring benches: code 15 and code 8 at the corner's vdd, and code 8 at vdd + 20 mV. Each of those
+is read once it has settled by the benches' rule, two consecutive 1 ns windows within 2 MHz.
+The resonances give dC_i, code 15 gives C_fixed and the two runs of code 8 give k_push
+(rtwo.model); code 8 at vdd is the transistor run that the model's code 8 is compared with.
+Every frequency goes into runs.csv, the model's table into table.csv.
 
 The segment must be the extracted one: the bench stops with a message when $SIGNOFF_NETLIST
 holds rtwo_seg from its schematic or not at all.
@@ -21,29 +23,27 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model
+from . import measure, model
 from .post import NotRotating, settled, worst_settling
 from .wave import WaveformError, load
 
 ROOT = Path(__file__).resolve().parent.parent
 CONDITIONS = [  # code, supply step from the corner's vdd (V), use in the model
     (15, 0.0, "fit"),
-    (14, 0.0, "fit"),
-    (13, 0.0, "fit"),
-    (11, 0.0, "fit"),
-    (7, 0.0, "fit"),
     (8, 0.0, "check"),
     (8, +0.02, "fit"),
-    (8, -0.02, "fit"),
 ]
+AC_CODES = model.FIT_CODES
+AC_SWEEP = (141, 11e9, 18e9)  # points, first and last frequency
+WAVE_NODES = ["xb.xtop.a0p"] + [f"xb.xtop.xring.a{k}p" for k in range(1, 8)] + \
+             ["xb.xtop.a0n"] + [f"xb.xtop.xring.a{k}n" for k in range(1, 8)]
 EXTRACTED_MARK = "* rtwo_seg, extracted"
-DECKS = 2
 
 
 def run_length(vdd):
     """Length of each run at a corner's supply, in s.
 
-    The eight runs settle from the preset within 2.3, 1.5 and 0.4 ns at slow, typical and fast on
+    The runs settle from the preset within 2.3, 1.5 and 0.4 ns at slow, typical and fast on
     the drawn segment, and the rule then needs two 1 ns windows.
     """
     if vdd < 1.17:
@@ -62,7 +62,7 @@ def deck(header, netlist, vdd, indices=None):
     """A deck that runs the conditions of the given indices, all of them by default."""
     indices = list(range(len(CONDITIONS))) if indices is None else list(indices)
     lines = [
-        "RTWO model bench: codes 15, 14, 13, 11, 7 and 8, and code 8 at vdd +/- 20 mV",
+        "RTWO model bench: the ring oscillating at code 15, and at code 8 at vdd and vdd + 20 mV",
         f".include {header}",
         f".include {netlist}",
     ]
@@ -89,6 +89,48 @@ def deck(header, netlist, vdd, indices=None):
     return "\n".join(lines) + "\n"
 
 
+def ac_table_name(code):
+    return f"model_ac_c{code}.txt"
+
+
+def ac_deck(header, netlist, vdd):
+    """A deck of the ring's small-signal response to a forward wave at each of AC_CODES."""
+    points, first, last = AC_SWEEP
+    lines = [
+        "RTWO model bench: small-signal resonance of the ring at codes 15, 14, 13, 11 and 7",
+        f".include {header}",
+        f".include {netlist}",
+    ]
+    lines += [f".include {ROOT / part}" for part in
+              ("netlist/rtwo_tl.spice", "netlist/rtwo_ring.spice", "netlist/rtwo_top.spice", "benches/fixture.spice")]
+    lines += ["", f".param code={AC_CODES[0]}", "xb rtwo_bench vsup={vdd} code={code} kick=0"]
+    lines += [f"iac{k} 0 {node} dc 0 ac 1u {-22.5 * k:g}" for k, node in enumerate(WAVE_NODES)]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
+    for code in AC_CODES:
+        if code != AC_CODES[0]:
+            lines += [f"alterparam code={code}", "reset"]
+        lines += [f"ac lin {points} {first:g} {last:g}", "let wave = 0"]
+        for k, node in enumerate(WAVE_NODES):
+            turn = np.exp(1j * np.pi * k / 8)
+            lines.append(f"let wave = wave + v({node})*({turn.real:.6f}) + j(v({node}))*({turn.imag:.6f})")
+        lines += ["let wave_re = real(wave)", "let wave_im = imag(wave)", f"wrdata {ac_table_name(code)} wave_re wave_im"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_resonances(folder, vdd):
+    """The ring's small-signal resonance at each of AC_CODES, as runs of the model."""
+    runs = []
+    for code in AC_CODES:
+        try:
+            table = load(folder / ac_table_name(code), scale="frequency")
+            pole = measure.pole(table.time, table["wave_re"] + 1j * table["wave_im"])
+        except WaveformError as error:
+            raise WaveformError(f"resonance at code {code}: {error}") from None
+        runs.append(model.Run(code, vdd, pole.imag / (2 * np.pi), "ac"))
+    return runs
+
+
 def read_conditions(folder, vdd):
     """Each condition's settled ring state, from its own table."""
     states = []
@@ -102,8 +144,8 @@ def read_conditions(folder, vdd):
     return states
 
 
-def figures(states, V0):
-    runs = [model.Run(state["code"], state["vdd_v"], state["freq"], state["use"]) for state in states]
+def figures(states, resonances, V0):
+    runs = list(resonances) + [model.Run(state["code"], state["vdd_v"], state["freq"], state["use"]) for state in states]
     check = model.check_run(runs, V0)
     checked = next(state for state in states if state["use"] == "check")
     # tap k lags tap 0 by the sum of the lags before it; its offset is that less k * 45 degrees
@@ -117,7 +159,7 @@ def figures(states, V0):
 
 def report(folder, vdd):
     states = read_conditions(folder, vdd)
-    runs, fitted, result = figures(states, vdd)
+    runs, fitted, result = figures(states, read_resonances(folder, vdd), vdd)
     model.write_runs(folder / "runs.csv", runs)
     with open(folder / "table.csv", "w") as stream:
         stream.write("code,freq_hz\n")
@@ -130,11 +172,12 @@ def run(folder, header, netlist, vdd):
     text = Path(netlist).read_text() if Path(netlist).is_file() else ""
     if EXTRACTED_MARK not in text:
         raise model.ModelError(f"{netlist}: no extracted rtwo_seg; the model is fitted to the drawn segment only")
-    # Two decks of four runs each, so that the slow corner's eight runs take half as long.
+    # One deck a transient, side by side, so that the slow corner's runs take a third as long.
+    decks = {"model_ac": ac_deck(header, netlist, vdd)}
+    decks.update({f"model_{index}": deck(header, netlist, vdd, [index]) for index in range(len(CONDITIONS))})
     jobs = []
-    for part in range(DECKS):
-        name = f"model_{part}"
-        (folder / f"{name}.sp").write_text(deck(header, netlist, vdd, range(part, len(CONDITIONS), DECKS)))
+    for name, text in decks.items():
+        (folder / f"{name}.sp").write_text(text)
         log = open(folder / f"{name}.log", "w")
         jobs.append((name, log, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                                  stderr=subprocess.STDOUT)))

@@ -1,4 +1,4 @@
-"""The behavioural model and the model bench's reading of its one transient."""
+"""The behavioural model and the model bench's reading of its runs."""
 
 import math
 from pathlib import Path
@@ -18,6 +18,7 @@ L_SEG = 80e-12
 C_FIXED = 210e-15
 DC = (6.5e-15, 13e-15, 26e-15, 52e-15)
 K_PUSH = 0.025
+C_SMALL = 198e-15  # the same line at its operating point, before the amplifiers' swing adds its part
 
 
 def truth(C_fixed=C_FIXED, dC=DC, k_push=K_PUSH):
@@ -25,8 +26,10 @@ def truth(C_fixed=C_FIXED, dC=DC, k_push=K_PUSH):
 
 
 def runs_of(circuit, check_code=8):
-    runs = [model.Run(code, V0, circuit.frequency(code), "fit") for code in model.FIT_CODES]
-    runs += [model.Run(8, V0 + dv, circuit.frequency(8, V0 + dv), "fit") for dv in (0.02, -0.02)]
+    small = model.Model(V0=V0, C_fixed=C_SMALL, dC=circuit.dC, k_push=0.0, L_seg=L_SEG)
+    runs = [model.Run(code, V0, small.frequency(code), "ac") for code in model.FIT_CODES]
+    runs.append(model.Run(15, V0, circuit.frequency(15), "fit"))
+    runs.append(model.Run(8, V0 + 0.02, circuit.frequency(8, V0 + 0.02), "fit"))
     runs.append(model.Run(check_code, V0, circuit.frequency(check_code), "check"))
     return runs
 
@@ -96,7 +99,8 @@ def test_a_swapped_bit_weight_is_caught():
     assert figures["min_step_mhz"] < -100
     # and a right table read with its bits swapped misses the transistors' code 8
     runs = runs_of(truth())
-    relabelled = [model.Run({7: 11, 11: 7}.get(run.code, run.code), run.vdd_v, run.freq_hz, run.use) for run in runs]
+    relabelled = [model.Run({7: 11, 11: 7}.get(run.code, run.code) if run.use == "ac" else run.code,
+                            run.vdd_v, run.freq_hz, run.use) for run in runs]
     figures = model.figures(model.fit(relabelled, V0, L_seg=L_SEG), model.check_run(runs, V0))
     assert figures["mid_error_pct"] > 2
 
@@ -108,19 +112,28 @@ def test_worst_steps_in_both_orders():
     assert np.min(model.steps(rising[::-1])) == pytest.approx(-0.2e9)
 
 
-def test_fit_needs_every_bit_and_a_supply_pair():
+def test_fit_needs_every_bit_code_15_and_a_supply_step():
     runs = runs_of(truth())
     without14 = [run for run in runs if run.code != 14]
-    with pytest.raises(model.ModelError, match="code 14"):
+    with pytest.raises(model.ModelError, match="ac run .* code 14"):
         model.fit(without14, V0)
-    without_low = [run for run in runs if run.vdd_v >= V0 - 1e-3]
-    with pytest.raises(model.ModelError, match="above and one below"):
-        model.fit(without_low, V0)
+    without_fixed = [run for run in runs if not (run.use == "fit" and run.code == 15)]
+    with pytest.raises(model.ModelError, match="fit run of code 15"):
+        model.fit(without_fixed, V0)
     nominal = [run for run in runs if abs(run.vdd_v - V0) < 1e-3]
     with pytest.raises(model.ModelError, match="k_push"):
         model.fit(nominal, V0)
+    unpaired = [run for run in runs if run.use != "check"]
+    with pytest.raises(model.ModelError, match="code 8 off"):
+        model.fit(unpaired, V0)
     with pytest.raises(model.ModelError, match="check run"):
         model.check_run([run for run in runs if run.use == "fit"], V0)
+
+
+def test_small_signal_capacitance_stays_out_of_c_fixed():
+    fitted = model.fit(runs_of(truth()), V0, L_seg=L_SEG)
+    assert fitted.C_fixed == pytest.approx(C_FIXED, rel=1e-9)
+    assert abs(fitted.C_fixed - C_SMALL) > 10e-15
 
 
 def test_run_table_round_trip(tmp_path):
@@ -162,48 +175,97 @@ def write_runs(folder, freqs, tap_offsets=None, drift=None):
         synth.write(folder / modelbench.table_name(index), time, columns)
 
 
+def write_resonance(path, freq, growth=2e9, points=modelbench.AC_SWEEP):
+    """A small-signal table of one pole at freq that grows at growth (1/s), as the AC deck writes it."""
+    count, first, last = points
+    sweep = np.linspace(first, last, count)
+    s = 2j * np.pi * sweep
+    pole = growth + 2j * np.pi * freq
+    response = 1e-3 / (s - pole) + 1e-3 / (s - np.conj(pole))
+    with open(path, "w") as stream:
+        stream.write(" frequency wave_re wave_im\n")
+        for f, value in zip(sweep, response):
+            stream.write(f" {f:.10e} {value.real:.10e} {value.imag:.10e}\n")
+
+
+def write_bench(folder, circuit=None, resonances=None, **options):
+    circuit = circuit if circuit is not None else truth()
+    small = model.Model(V0=1.2, C_fixed=C_SMALL, dC=circuit.dC, k_push=0.0, L_seg=model.L_SEG)
+    for code in modelbench.AC_CODES:
+        freq = small.frequency(code) if resonances is None else resonances[code]
+        write_resonance(folder / modelbench.ac_table_name(code), freq)
+    line = model.Model(V0=1.2, C_fixed=C_FIXED, dC=circuit.dC, k_push=circuit.k_push, L_seg=model.L_SEG)
+    freqs = [line.frequency(code, 1.2 + step) for code, step, _ in modelbench.CONDITIONS]
+    write_runs(folder, freqs, **options)
+    return line, small
+
+
+def test_resonance_is_read_from_its_pole(tmp_path):
+    for code in modelbench.AC_CODES:
+        write_resonance(tmp_path / modelbench.ac_table_name(code), 13e9 + 0.3e9 * (15 - code))
+    write_resonance(tmp_path / modelbench.ac_table_name(15), 15.37e9, growth=3e9)
+    runs = modelbench.read_resonances(tmp_path, 1.2)
+    assert [run.code for run in runs] == list(modelbench.AC_CODES)
+    assert runs[0].freq_hz == pytest.approx(15.37e9, rel=1e-5)
+    assert runs[1].freq_hz == pytest.approx(13.3e9, rel=1e-5)
+    assert all(run.use == "ac" for run in runs)
+
+
 def test_bench_reads_each_condition_and_fits(tmp_path):
-    vdd = 1.2
-    freqs = [truth().frequency(code, vdd + step) for code, step, _ in modelbench.CONDITIONS]
-    write_runs(tmp_path, freqs)
-    states = modelbench.read_conditions(tmp_path, vdd)
+    line, _ = write_bench(tmp_path)
+    states = modelbench.read_conditions(tmp_path, 1.2)
+    freqs = [line.frequency(code, 1.2 + step) for code, step, _ in modelbench.CONDITIONS]
     assert [state["freq"] for state in states] == pytest.approx(freqs, rel=2e-6)
-    runs, fitted, figures = modelbench.figures(states, vdd)
+    runs, fitted, figures = modelbench.figures(states, modelbench.read_resonances(tmp_path, 1.2), 1.2)
     assert fitted.k_push == pytest.approx(K_PUSH, rel=0.01)
+    assert fitted.C_fixed == pytest.approx(C_FIXED, rel=1e-5)
+    assert fitted.dC == pytest.approx(DC, rel=1e-4)
     assert figures["mid_error_pct"] < 0.01
     assert figures["tap_offset_deg"] < 0.5
 
 
 def test_bench_measures_tap_offsets_with_their_sign(tmp_path):
-    vdd = 1.2
-    freqs = [truth().frequency(code, vdd + step) for code, step, _ in modelbench.CONDITIONS]
     given = (0.0, 0.0, 0.0, 6.0, 0.0, -3.0, 0.0, 0.0)
-    write_runs(tmp_path, freqs, tap_offsets=given)
-    _, fitted, figures = modelbench.figures(modelbench.read_conditions(tmp_path, vdd), vdd)
+    write_bench(tmp_path, tap_offsets=given)
+    states = modelbench.read_conditions(tmp_path, 1.2)
+    _, fitted, figures = modelbench.figures(states, modelbench.read_resonances(tmp_path, 1.2), 1.2)
     assert fitted.offsets_deg == pytest.approx(given, abs=0.3)
     assert fitted.tap_phase(3) == pytest.approx(141.0, abs=0.3)
     assert figures["tap_offset_deg"] == pytest.approx(6.0, abs=0.3)
 
 
-def test_bench_keeps_conditions_in_their_order(tmp_path):
-    vdd = 1.2
-    freqs = [truth().frequency(code, vdd + step) for code, step, _ in modelbench.CONDITIONS]
-    freqs[3], freqs[4] = freqs[4], freqs[3]  # codes 11 and 7 read in each other's place
-    write_runs(tmp_path, freqs)
-    _, fitted, figures = modelbench.figures(modelbench.read_conditions(tmp_path, vdd), vdd)
+def test_bench_keeps_resonances_in_their_order(tmp_path):
+    _, small = write_bench(tmp_path)
+    resonances = {code: small.frequency(code) for code in modelbench.AC_CODES}
+    resonances[11], resonances[7] = resonances[7], resonances[11]  # codes 11 and 7 read in each other's place
+    write_bench(tmp_path, resonances=resonances)
+    states = modelbench.read_conditions(tmp_path, 1.2)
+    _, fitted, figures = modelbench.figures(states, modelbench.read_resonances(tmp_path, 1.2), 1.2)
     assert fitted.dC[2] > fitted.dC[3]
-    assert figures["mid_error_pct"] > 2
+    assert figures["min_step_mhz"] < -100
 
 
 def test_bench_fails_on_an_unsettled_or_missing_run(tmp_path):
-    vdd = 1.2
-    write_runs(tmp_path, [15e9] * len(modelbench.CONDITIONS), drift=(3, 100e6))
-    with pytest.raises(WaveformError, match="code 11"):
-        modelbench.read_conditions(tmp_path, vdd)
+    write_runs(tmp_path, [15e9] * len(modelbench.CONDITIONS), drift=(1, 100e6))
+    with pytest.raises(WaveformError, match="code 8 at vdd \\+0 mV"):
+        modelbench.read_conditions(tmp_path, 1.2)
     write_runs(tmp_path, [15e9] * len(modelbench.CONDITIONS))
-    (tmp_path / modelbench.table_name(6)).unlink()
+    (tmp_path / modelbench.table_name(2)).unlink()
     with pytest.raises(WaveformError, match=r"code 8 at vdd \+20 mV"):
-        modelbench.read_conditions(tmp_path, vdd)
+        modelbench.read_conditions(tmp_path, 1.2)
+
+
+def test_bench_fails_on_a_missing_or_flat_resonance(tmp_path):
+    write_bench(tmp_path)
+    (tmp_path / modelbench.ac_table_name(13)).unlink()
+    with pytest.raises(WaveformError, match="code 13"):
+        modelbench.read_resonances(tmp_path, 1.2)
+    write_resonance(tmp_path / modelbench.ac_table_name(13), 19e9)  # above the sweep
+    with pytest.raises(WaveformError, match="code 13.*edge"):
+        modelbench.read_resonances(tmp_path, 1.2)
+    (tmp_path / modelbench.ac_table_name(13)).write_text(" frequency wave_re wave_im\n 1e10 nan 0\n")
+    with pytest.raises(WaveformError, match="code 13"):
+        modelbench.read_resonances(tmp_path, 1.2)
 
 
 def test_bench_refuses_a_schematic_segment(tmp_path):
@@ -213,7 +275,7 @@ def test_bench_refuses_a_schematic_segment(tmp_path):
         modelbench.run(tmp_path, tmp_path / "header.spice", netlist, 1.2)
     with pytest.raises(model.ModelError, match="no extracted rtwo_seg"):
         modelbench.run(tmp_path, tmp_path / "header.spice", tmp_path / "absent.spice", 1.2)
-    assert not (tmp_path / "model.sp").exists()
+    assert not list(tmp_path.glob("model*.sp"))
 
 
 def test_bench_outside_signoff_fails(monkeypatch, capsys):
@@ -223,17 +285,24 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
     assert "$SIGNOFF_DIR" in capsys.readouterr().err
 
 
-def test_two_decks_share_the_conditions():
-    parts = [modelbench.deck("h.spice", "n.spice", 1.2, range(part, 8, 2)) for part in range(2)]
-    tables = [[line.split()[1] for line in text.splitlines() if line.startswith("wrdata")] for text in parts]
-    assert sorted(tables[0] + tables[1]) == sorted(modelbench.table_name(index) for index in range(8))
-    assert ".param code=14 step=0" in parts[1] and "alterparam code=14" not in parts[1]
-
-
 def test_deck_runs_every_condition_in_order():
     text = modelbench.deck("h.spice", "n.spice", 1.2)
     assert text.count("tran 1p 3.7e-09") == len(modelbench.CONDITIONS)
     tables = [line.split()[1] for line in text.splitlines() if line.startswith("wrdata")]
     assert tables == [modelbench.table_name(index) for index in range(len(modelbench.CONDITIONS))]
-    assert tables[-2:] == ["model_c8_+20mv.txt", "model_c8_-20mv.txt"]
-    assert "alterparam step=-0.02" in text and "xb rtwo_bench vsup={vdd+step} code={code}" in text
+    assert tables == ["model_c15_+0mv.txt", "model_c8_+0mv.txt", "model_c8_+20mv.txt"]
+    assert "alterparam step=0.02" in text and "xb rtwo_bench vsup={vdd+step} code={code}" in text
+    single = modelbench.deck("h.spice", "n.spice", 1.2, [2])
+    assert ".param code=8 step=0.02" in single and "alterparam" not in single
+
+
+def test_ac_deck_excites_a_forward_wave_at_every_code():
+    text = modelbench.ac_deck("h.spice", "n.spice", 1.2)
+    assert text.count("ac lin 141 1.1e+10 1.8e+10") == len(modelbench.AC_CODES)
+    assert "iac1 0 xb.xtop.xring.a1p dc 0 ac 1u -22.5" in text
+    assert "iac8 0 xb.xtop.a0n dc 0 ac 1u -180" in text
+    # the readout turns each node back by its lag, so a forward wave adds up
+    assert "v(xb.xtop.xring.a2p)*(0.707107) + j(v(xb.xtop.xring.a2p))*(0.707107)" in text
+    tables = [line.split()[1] for line in text.splitlines() if line.startswith("wrdata")]
+    assert tables == [modelbench.ac_table_name(code) for code in modelbench.AC_CODES]
+    assert "kick=0" in text
