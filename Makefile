@@ -7,7 +7,7 @@ SEGMENT_LEAVES := rtwo_amp rtwo_bank rtwo_buf
 CELLS := rtwo_seg rtwo_header rtwo_bias rtwo_detect
 CONFIG := signoff/rtwo.toml
 
-.PHONY: all cells netlists test demo plots clean split crossings code-change
+.PHONY: all cells netlists test demo startup plots clean split crossings code-change
 all: cells layout
 
 include layout/layout.mk
@@ -37,9 +37,13 @@ clean:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# one start-up run at typical, figures printed
-demo: cells
-	signoff sim $(CONFIG) startup --corner tt
+# the tune bench at typical: frequency of codes 0, 7, 8 and 15, the taps' rails and lags at code 8
+demo: cells layout
+	signoff sim $(CONFIG) tune --corner tt --out build/demo
+
+# start-up from power-down at typical: ready time, swing after ready, good taps
+startup: cells layout
+	signoff sim $(CONFIG) startup --corner tt --out build/startup
 
 # DATASHEET PLOTS
 # Needs matplotlib (python3 -m pip install matplotlib), which .ci/run installs for the tests. RUN is the

@@ -46,6 +46,8 @@ def ring_state(waves, start, stop):
     taps = np.array([measure.harmonics(part.time, part[name], freq, 1)[0] for name in TAPS])
     lags = measure.tap_lags(taps)
     supply = float(np.mean(part["vdd"]))
+    nodes_low = min(float(np.min(part[name])) for name in AMP_NODES)
+    nodes_high = max(float(np.max(part[name])) for name in AMP_NODES)
     lows = [np.min(part[name]) for name in TAPS]
     highs = [np.max(part[name]) for name in TAPS]
     swings = np.array([np.ptp(part[name]) for name in AMP_NODES])
@@ -58,6 +60,13 @@ def ring_state(waves, start, stop):
         "spacing_err": measure.spacing_error(taps),
         "swing_min": float(np.min(swings)),
         "swing_max": float(np.max(swings)),
+        "swing_mean": float(np.mean(swings)),
+        "node_low": nodes_low,
+        "node_high": nodes_high,
+        "line_cm": float(np.mean([np.mean(part[name]) for name in AMP_NODES])),
+        "tap_low": float(np.max(lows)),
+        "tap_high": float(np.min(highs)),
+        "supply": supply,
     }
 
 
@@ -84,7 +93,7 @@ def worst_settling(states):
 def tune(folder):
     states = {code: settled(load(folder / f"tune_c{code}.txt")) for code in (0, 7, 8, 15)}
     freq = {code: state["freq"] for code, state in states.items()}
-    return {
+    figures = {
         "f0_ghz": freq[0] / 1e9,
         "f7_ghz": freq[7] / 1e9,
         "f8_ghz": freq[8] / 1e9,
@@ -92,6 +101,15 @@ def tune(folder):
         "step78_mhz": (freq[8] - freq[7]) / 1e6,
         **worst_settling(states.values()),
     }
+    # taps at both ends of the range, the worst of each rail over the eight, as a share of vdd
+    for code in (0, 15):
+        state = states[code]
+        figures[f"good_taps_c{code}"] = state["good_taps"]
+        figures[f"tap_low_c{code}_pct"] = 100 * state["tap_low"] / state["supply"]
+        figures[f"tap_high_c{code}_pct"] = 100 * state["tap_high"] / state["supply"]
+    for index, lag in enumerate(states[8]["lags"]):
+        figures[f"lag{index}_c8_deg"] = float(lag)
+    return figures
 
 
 def tune15(folder):
@@ -124,13 +142,32 @@ def pushing(folder):
         push[place] = abs(runs[0]["freq"] - runs[1]["freq"]) / PUSH_STEP_V / 1e6
         proxy[place] = np.mean([abs(np.sin(np.radians(angle))) for angle in angles])
         figures[f"theta2_{place}_deg"] = float(np.mean(angles))
+        figures[f"swing_{place}_hi_v"] = runs[0]["swing_mean"]
+        figures[f"swing_{place}_lo_v"] = runs[1]["swing_mean"]
+        figures[f"swing_{place}_v_per_v"] = (runs[0]["swing_mean"] - runs[1]["swing_mean"]) / PUSH_STEP_V
     figures["push_mhz_per_v"] = push["stub"]
+    figures.update(headroom(load(folder / "push_stub_lo.txt"), states[1]))
     if "amp" in push:
         figures["push_amp_mhz_per_v"] = push["amp"]
         figures["push_ratio"] = push["stub"] / push["amp"]
         figures["proxy_ratio"] = proxy["stub"] / proxy["amp"]
     figures.update(worst_settling(states))
     return figures
+
+
+def headroom(waves, state):
+    """Drops of the ring's highest and lowest node from vddr and vss, and the line's common mode.
+
+    Read in the settled window of the run at the lower supply, where the headroom is least.
+    """
+    if "vddr" not in waves.columns:
+        raise WaveformError(f"{waves.source}: no vddr column")
+    part = waves.window(state["settle"], state["settle"] + 2 * WINDOW)
+    return {
+        "drop_top_v": float(np.mean(part["vddr"])) - state["node_high"],
+        "drop_bottom_v": state["node_low"],
+        "line_cm_v": state["line_cm"],
+    }
 
 
 def split(folder):
@@ -166,7 +203,7 @@ def startup(folder):
     if ready.size == 0:
         raise WaveformError(f"{waves.source}: ready never rises after en")
     after = waves.window(ready[0], ready[0] + 1e-9)
-    nodes = [name for name in waves.columns if name not in TAPS + ["vdd", "en", "ready"]]
+    nodes = [name for name in waves.columns if name not in TAPS + ["vdd", "vddr", "en", "ready"]]
     if len(nodes) != RING_NODES:
         raise WaveformError(f"{waves.source}: {len(nodes)} ring nodes, expected {RING_NODES}")
     state = ring_state(waves, ready[0], ready[0] + 1e-9)

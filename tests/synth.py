@@ -3,6 +3,7 @@
 import numpy as np
 
 SUPPLY = 1.2
+HEADER_DROP = 0.02
 
 
 def times(stop=3e-9, step=0.7e-12, seed=3):
@@ -20,7 +21,7 @@ def ring(time, freq, sense=1, amplitude=0.5, swings=None, tap_offsets=None, seco
     swing over time.
     """
     omega = 2 * np.pi * (freq * time + drift * tau * (1 - np.exp(-time / tau)))
-    columns = {"vdd": np.full_like(time, SUPPLY)}
+    columns = {"vdd": np.full_like(time, SUPPLY), "vddr": np.full_like(time, SUPPLY - HEADER_DROP)}
     for position in range(16):
         segment, conductor = position % 8, "p" if position < 8 else "n"
         lag = np.pi * position / 8

@@ -38,6 +38,26 @@ def test_tune_reads_each_code(tmp_path, capsys):
     assert values["f0_ghz"] == pytest.approx(12.7, abs=2e-3)
     assert values["f15_ghz"] == pytest.approx(15.3, abs=2e-3)
     assert values["step78_mhz"] == pytest.approx(170, abs=3)
+    assert values["good_taps_c0"] == 8 and values["good_taps_c15"] == 8
+    assert values["lag3_c8_deg"] == pytest.approx(45, abs=0.3)
+
+
+def test_tune_prints_the_worst_tap_of_each_rail(tmp_path, capsys):
+    folder = bench_folder(tmp_path, {
+        "tune_c0.txt": rotating(12.7e9, tap_low=0.15, tap_high=1.05),
+        "tune_c7.txt": rotating(13.8e9),
+        "tune_c8.txt": rotating(13.97e9, tap_offsets=[0, 0, 10, 0, 0, 0, 0, 0]),
+        "tune_c15.txt": rotating(15.3e9, tap_low=0.05, tap_high=1.15),
+    })
+    code, values = figures(capsys, "tune", folder)
+    assert code == 0
+    assert values["good_taps_c0"] == 0 and values["good_taps_c15"] == 8
+    assert values["tap_low_c0_pct"] == pytest.approx(12.5, abs=0.3)
+    assert values["tap_high_c0_pct"] == pytest.approx(87.5, abs=0.3)
+    assert values["tap_low_c15_pct"] == pytest.approx(4.2, abs=0.3)
+    assert values["tap_high_c15_pct"] == pytest.approx(95.8, abs=0.3)
+    assert values["lag1_c8_deg"] == pytest.approx(55, abs=0.3)
+    assert values["lag2_c8_deg"] == pytest.approx(35, abs=0.3)
 
 
 def test_tune_step_keeps_its_sign(tmp_path, capsys):
@@ -90,6 +110,35 @@ def test_pushing_ratio_and_proxy(tmp_path, capsys):
     assert values["theta2_amp_deg"] == pytest.approx(-40, abs=0.5)
     expected = np.sin(np.radians(10)) / np.sin(np.radians(40))
     assert values["proxy_ratio"] == pytest.approx(expected, rel=0.03)
+
+
+@pytest.mark.parametrize("larger", ["hi", "lo"])
+def test_pushing_prints_swing_at_both_supplies_and_the_headroom(tmp_path, capsys, larger):
+    amplitude = {"hi": 0.40, "lo": 0.40}
+    amplitude[larger] = 0.42
+    folder = bench_folder(tmp_path, {
+        "push_stub_hi.txt": rotating(14.004e9, amplitude=amplitude["hi"]),
+        "push_stub_lo.txt": rotating(13.996e9, amplitude=amplitude["lo"]),
+    })
+    code, values = figures(capsys, "pushing", folder)
+    assert code == 0
+    assert values["swing_stub_hi_v"] == pytest.approx(2 * amplitude["hi"], abs=2e-3)
+    assert values["swing_stub_lo_v"] == pytest.approx(2 * amplitude["lo"], abs=2e-3)
+    # 40 mV of supply moves the swing by 40 mV: 1 V/V, up when the higher supply swings more
+    assert values["swing_stub_v_per_v"] == pytest.approx(1.0 if larger == "hi" else -1.0, abs=0.05)
+    # nodes at 0.6 V +/- amplitude of the lower supply's run, vddr 20 mV under the supply
+    assert values["drop_top_v"] == pytest.approx(1.18 - 0.6 - amplitude["lo"], abs=2e-3)
+    assert values["drop_bottom_v"] == pytest.approx(0.6 - amplitude["lo"], abs=2e-3)
+    assert values["line_cm_v"] == pytest.approx(0.6, abs=2e-3)
+
+
+def test_pushing_fails_without_vddr(tmp_path, capsys):
+    low = rotating(13.996e9)
+    del low["vddr"]
+    folder = bench_folder(tmp_path, {"push_stub_hi.txt": rotating(14.004e9), "push_stub_lo.txt": low})
+    code, values = figures(capsys, "pushing", folder)
+    assert code == 1
+    assert values == {}
 
 
 def test_power_from_supply_product(tmp_path, capsys):

@@ -128,7 +128,8 @@ list (`signoff/pending`).
 ```
 make             # leaf netlists from xschem, the segment's GDS and its merged extraction
 make test        # tests of the Python measurements and the model
-make demo        # start-up from power-down at typical
+make demo        # frequency and taps at typical from the tune bench, about 6 minutes
+make startup     # start-up from power-down at typical
 make plots       # datasheet plots from the last sign-off run and the record sweep (needs matplotlib)
 make split       # pushing split into bias, buffers and ring at the three corners (design run)
 make crossings   # each block's shortest bench at the crossings of the ranges (design run)
