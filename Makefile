@@ -7,7 +7,7 @@ SEGMENT_LEAVES := rtwo_amp rtwo_bank rtwo_buf
 CELLS := rtwo_seg rtwo_header rtwo_bias rtwo_detect
 CONFIG := signoff/rtwo.toml
 
-.PHONY: all cells netlists test demo startup plots clean split crossings code-change
+.PHONY: all cells netlists test demo startup plots clean split crossings code-change power-split
 all: cells layout
 
 include layout/layout.mk
@@ -70,6 +70,12 @@ split: cells
 		'signoff sim records/split.toml $$1 --corner $$0 --schematic --out build/split/$$0/$$1 > build/split/$$0_$$1.log 2>&1'
 	$(PYTHON) -m rtwo.split report build/split > build/split/table.md
 	cat build/split/table.md
+
+# supply power of each part on the extracted segment at typical
+power-split: cells layout
+	$(PYTHON) -m rtwo.powersplit netlist build/extracted/rtwo_seg_merged.spice build/powersplit
+	$(PYTHON) -m rtwo.powersplit deck build/powersplit
+	signoff sim records/powersplit.toml powersplit --corner tt --out build/powersplit/run
 
 include records/records.mk
 
