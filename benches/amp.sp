@@ -14,8 +14,8 @@ RTWO amplifier: direction, growth from noise and tap buffer capacitance
 * keep their currents out of the amplifier's.
 VSA supa 0 {vdd}
 RSA supa vddra 0.2
-XBIASA vddra vbna 0 rtwo_bias
-XSEGA pa na kpa kna bpa bna spa sna tpa tna 0 0 0 0 vddra vbna 0 rtwo_seg
+XBIASA vddra vbna vplatea 0 rtwo_bias
+XSEGA pa na kpa kna bpa bna spa sna tpa tna 0 0 0 0 vddra vbna vplatea 0 rtwo_seg
 VPA pa linea 0 ac 0.5
 VNA na linea 0 ac 0.5 180
 VUPA upa linea 0 ac 0.5 {sense*45}
@@ -34,8 +34,8 @@ CLINEA linea 0 1m
 * Only the P buffer's input is driven, for its capacitance against supply.
 VSH suph 0 {vdd+0.02}
 RSH suph vddrh 0.2
-XBIASH vddrh vbnh 0 rtwo_bias
-XSEGH ph nh ph nh bph bnh ph nh tph tnh 0 0 0 0 vddrh vbnh 0 rtwo_seg
+XBIASH vddrh vbnh vplateh 0 rtwo_bias
+XSEGH ph nh ph nh bph bnh ph nh tph tnh 0 0 0 0 vddrh vbnh vplateh 0 rtwo_seg
 VPH ph lineh 0
 VNH nh lineh 0
 VBPH bph lineh 0 ac 1
@@ -48,8 +48,8 @@ CLINEH lineh 0 1m
 * Only the P buffer's input is driven, for its capacitance against supply.
 VSL supl 0 {vdd-0.02}
 RSL supl vddrl 0.2
-XBIASL vddrl vbnl 0 rtwo_bias
-XSEGL pl nl pl nl bpl bnl pl nl tpl tnl 0 0 0 0 vddrl vbnl 0 rtwo_seg
+XBIASL vddrl vbnl vplatel 0 rtwo_bias
+XSEGL pl nl pl nl bpl bnl pl nl tpl tnl 0 0 0 0 vddrl vbnl vplatel 0 rtwo_seg
 VPL pl linel 0
 VNL nl linel 0
 VBPL bpl linel 0 ac 1

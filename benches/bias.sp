@@ -20,7 +20,7 @@ rsup src sl 0.2
 lsup sl vdd 0.5n
 ren src en 50
 xhead vdd en vddr 0 rtwo_header
-xbias vddr vbn 0 rtwo_bias
+xbias vddr vbn vplate 0 rtwo_bias
 xmon vbn 0 monitor
 .ends
 
@@ -38,7 +38,7 @@ rramp ramp_src ramp_sl 0.2
 lramp ramp_sl ramp_vdd 0.5n
 renr ramp_src ramp_en 50
 xhead_r ramp_vdd ramp_en ramp_vddr 0 rtwo_header
-xbias_r ramp_vddr ramp_vbn 0 rtwo_bias
+xbias_r ramp_vddr ramp_vbn ramp_vplate 0 rtwo_bias
 xmon_r ramp_vbn 0 monitor
 
 * VBN LOADS
@@ -65,7 +65,7 @@ lsoft soft_sl soft_vdd 0.5n
 ven en_src 0 pwl(0 0 1n 0 1.05n {vdd})
 ren en_src soft_en 50
 xhead_s soft_vdd soft_en soft_vddr 0 rtwo_header
-xbias_s soft_vddr soft_vbn 0 rtwo_bias
+xbias_s soft_vddr soft_vbn soft_vplate 0 rtwo_bias
 xmon_s soft_vbn 0 monitor
 xtop soft_vddr line 0 rppd w=10u l=7u m=1 b=0
 xbot line 0 0 rppd w=10u l=5u m=1 b=0

@@ -14,7 +14,7 @@ rtwo_buf line-side capacitance, tap swing, delay and power
 * in the capacitance steps, as in the ring.
 Vsup sup 0 {vdd-drop}
 Rsup sup vddr 0.2
-XBIAS vddr vbn 0 rtwo_bias
+XBIAS vddr vbn vplate 0 rtwo_bias
 
 * LINE
 * A sine on the line's common mode through the line's 60 Ohm.

@@ -5,8 +5,8 @@ set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"
 
 # bank
 set bank(units) {1 2 4 8}                ;# units per bit
-set bank(cap) {2.69 2.6 2.6 2.6}          ;# unit plate side per bit
-set bank(sw_w) {11.3 11.0 11.0 11.0}      ;# unit switch w per bit
+set bank(cap) {2.66 2.57 2.57 2.57}      ;# unit plate side per bit
+set bank(sw_w) {13.2 12.6 12.6 12.6}      ;# unit switch w per bit
 set bank(sw_nf) 4
 set bank(res_l) 8.0
 set bank(res_w) 0.5
@@ -211,6 +211,7 @@ proc bank_drivers {yb} {
     set yn [expr {$yb + 1.2}]
     set yp [expr {$yn + 3.4}]
     set yt [expr {$yp + 2.4}]
+    set yplate [expr {$yt + 8 * 0.6}]
     set wn $bank(drv_wn)
     set wp $bank(drv_wp)
 
@@ -221,13 +222,29 @@ proc bank_drivers {yb} {
     tap n -8.5 8.5 $bank(driver_vddr) -$::strap(vddr) $::strap(vddr)
     rect nwell -9.0 [expr {$yp - $wp / 2.0 - 0.31}] 9.0 [expr {$yp + $wp / 2.0 + 1.3}]
 
+    # vplate track above the drive and level tracks, centre only
+    rect metal2 -5.0 $yplate 8.0 [expr {$yplate + 0.3}]
+    label_port vplate metal2 -0.5 $yplate 0.5 [expr {$yplate + 0.3}]
+
     for {set bit 0} {$bit < 4} {incr bit} {
         foreach stage {d l} {
             set x [expr {-7.0 + 4.0 * $bit + ($stage eq "l" ? 2.0 : 0.0)}]
             mos sg13_lv_nmos xmn$stage$bit $x $yn $wn 1
             mos sg13_lv_pmos xmp$stage$bit $x $yp $wp 1
             sources $x $yn $wn 1 $bank(driver_vss)
-            sources $x $yp $wp 1 $bank(driver_vddr)
+            if {$stage eq "d"} {
+                sources $x $yp $wp 1 $bank(driver_vddr)
+            } else {
+                # level inverter source up to the vplate track, clear of the vddr rail
+                set xs [strip $x 1 1]
+                set xv [expr {$x + 0.6}]
+                rect metal1 [expr {$xs - 0.13}] [expr {$yp - 0.2}] [expr {$xs + 0.27}] [expr {$yp + 0.2}]
+                rect via1 [expr {$xs - 0.08}] [expr {$yp - 0.15}] [expr {$xs + 0.22}] [expr {$yp + 0.15}]
+                rect metal2 [expr {$xs - 0.13}] [expr {$yp - 0.2}] [expr {$xv + 0.2}] [expr {$yp + 0.2}]
+                via via2 $xv $yp
+                rect metal3 [expr {$xv - 0.1}] $yp [expr {$xv + 0.1}] [expr {$yplate + 0.15}]
+                via via2 $xv [expr {$yplate + 0.15}]
+            }
 
             # output lane from both drains to the track
             set xo [expr {$x - 0.6}]

@@ -21,7 +21,7 @@ CORNERS = ("tt", "slow", "fast")
 LEVELS = ("rtwo_seg", "rtwo_span", "rtwo_ring", "rtwo_top", "rtwo_bench", "rtwo_mixer")
 SOURCES = ("netlist/rtwo_seg.spice", "netlist/rtwo_ring.spice", "netlist/rtwo_top.spice", "benches/fixture.spice")
 HELD_LINES = {
-    "bias": (r"^(xbias )vddr( vbn vss rtwo_bias)", r"\1vfix\2"),
+    "bias": (r"^(xbias )vddr( vbn vplate vss rtwo_bias)", r"\1vfix\2"),
     "buffers": (r"^(xbuf[pn] b[pn] t[pn] )vddr( vss vbn rtwo_buf)", r"\1vfix\2"),
 }
 

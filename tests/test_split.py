@@ -19,7 +19,7 @@ def test_parts_of_a_known_split():
 
 def test_held_parts_move_to_vfix():
     both = split.netlist("both", ROOT)
-    assert "xbias vfix vbn vss rtwo_bias" in both
+    assert "xbias vfix vbn vplate vss rtwo_bias" in both
     assert both.count("vfix vss vbn rtwo_buf") == 2
     assert "rtwo_top_both" in both and "rtwo_seg_both" in both
     plain = split.netlist("none", ROOT)

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -100 60 -100 60 100 -60 100 -60 -100 {}
+P 4 5 -60 -100 60 -100 60 120 -60 120 -60 -100 {}
 L 4 -80 -80 -60 -80 {}
 B 5 -82.5 -82.5 -77.5 -77.5 {name=p dir=inout}
 T {p} -55 -86 0 0 0.2 0.2 {}
@@ -30,7 +30,10 @@ L 4 -80 40 -60 40 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=vddr dir=inout}
 T {vddr} -55 34 0 0 0.2 0.2 {}
 L 4 -80 60 -60 60 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=vss dir=inout}
-T {vss} -55 54 0 0 0.2 0.2 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=vplate dir=inout}
+T {vplate} -55 54 0 0 0.2 0.2 {}
+L 4 -80 80 -60 80 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=vss dir=inout}
+T {vss} -55 74 0 0 0.2 0.2 {}
 T {@symname} -50 -125 0 0 0.25 0.25 {}
-T {@name} -50 105 0 0 0.2 0.2 {}
+T {@name} -50 125 0 0 0.2 0.2 {}

@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} -500 -200 0 0 {name=p1 lab=vddr}
 C {opin.sym} -500 -160 0 0 {name=p2 lab=vbn}
 C {iopin.sym} -500 -120 0 0 {name=p3 lab=vss}
+C {opin.sym} -500 -80 0 0 {name=p4 lab=vplate}
 T {CONSTANT-GM CORE} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.25u w=5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vddr}
@@ -186,3 +187,24 @@ C {lab_pin.sym} 2100 920 0 0 {name=l97 lab=su}
 C {lab_pin.sym} 2100 980 0 0 {name=l98 lab=vddr}
 T {24 fF. Lifts su with a fast vddr} 2060 1000 0 0 0.15 0.15 {}
 T {edge before MS3 could.} 2060 1015 0 0 0.15 0.15 {}
+T {PLATE LEVEL} 2400 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPL l=0.25u w=2.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 0 {name=l99 lab=vddr}
+C {lab_pin.sym} 2380 0 0 0 {name=l100 lab=pg}
+C {lab_pin.sym} 2420 30 0 0 {name=l101 lab=vplate}
+C {lab_pin.sym} 2420 0 0 0 {name=l102 lab=vddr}
+T {Two core fingers, about 16 uA. The level} 2360 50 0 0 0.15 0.15 {}
+T {follows the reference, not vddr.} 2360 65 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MNL l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 270 0 0 {name=l103 lab=vplate}
+C {lab_pin.sym} 2380 300 0 0 {name=l104 lab=vplate}
+C {lab_pin.sym} 2420 330 0 0 {name=l105 lab=vss}
+C {lab_pin.sym} 2420 300 0 0 {name=l106 lab=vss}
+T {Long diode, 0.67 to 0.72 V over the corners.} 2360 350 0 0 0.15 0.15 {}
+T {Keeps an off plate's 0.3 V swing clear of} 2360 365 0 0 0.15 0.15 {}
+T {vss and of the mirror's headroom at slow.} 2360 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 300 0 0 {name=CPL model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 2700 270 0 0 {name=l107 lab=vplate}
+C {lab_pin.sym} 2700 330 0 0 {name=l108 lab=vss}
+T {0.6 pF to vss, not vddr, so supply} 2660 350 0 0 0.15 0.15 {}
+T {ripple stays off the plates.} 2660 365 0 0 0.15 0.15 {}
