@@ -302,6 +302,37 @@ decks that ngspice runs side by side, so that the slow corner's eight runs, the 
 job of the sign-off and of its planted fault, take about 6 minutes instead of 12. The same behaviour of a code
 change while running is recorded with ``make code-change`` (doc/records.rst).
 
+Third revision
+--------------
+
+The notes of this part come from rings with the extracted segment, one-segment decks of the
+benches named, or trial decks of the same form, not kept, unless they name the schematic.
+
+Model bench was the costliest job of CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model bench ran eight ring transients at each corner, and its planted fault ran them again,
+63 of the 200 core-minutes of the clean-clone CI run of 59a4060. The bank's steps now come from
+the ring's small-signal resonance at its operating point at codes 15, 14, 13, 11 and 7 (one .ac
+deck, about 30 s), and three transients remain: code 15 for C_fixed, and code 8 at vdd and
+20 mV above for the check and k_push. The oscillating ring carries about 5 % more capacitance
+than the small-signal one, nearly all of it in the amplifiers and buffers, so C_fixed is taken
+from the transient and not from the resonance. At tt the bench then took 4.9 core-minutes
+against about 11, with the model's code 8 0.29 % from the transistors' (0.17 % before) and its
+code 0 0.6 % above the tune bench's.
+
+Bank quality against its on/off ratio
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The budget asks for a unit Q of 20 at code 0 with an on/off ratio of 3, at slow and at ss, 85 C.
+For a switch of on resistance R_on and plate capacitance C_p per width, Q (ratio - 1) is close
+to 1 / (omega R_on C_p) whatever the width. At slow sg13_lv_nmos gives R_on W of about
+726 Ohm um and C_p of about 0.43 fF/um, which caps the product near 36 on the schematic against
+the 40 needed, and the drawn plate wiring (2.4 to 2.65 fF per unit to vss) lowers it to about 25.
+A plate level of 1.1 V instead of 0.4 V cuts the switch's plate capacitance by only 7 %. The
+switches were widened from 11 to 12.6 um a unit, which raised the drawn bank's Q at code 0 from
+15.7 to 18.6 at slow and from 13.2 to 15.6 at ss, 85 C (bank bench), and lowered its ratio to
+2.46. Both budgets cannot be met together with this switch, and the ratio sets the range, so
+the Q budget stays unmet.
+
 Recorded attempts on open rows
 ------------------------------
 
