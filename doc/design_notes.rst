@@ -333,6 +333,51 @@ switches were widened from 11 to 12.6 um a unit, which raised the drawn bank's Q
 2.46. Both budgets cannot be met together with this switch, and the ratio sets the range, so
 the Q budget stays unmet.
 
+Drawn segment's gain rests on parasitics that are not extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The amp bench at tt gave 3.6 nepers per ns of forward growth at code 0 on the extracted segment
+and 1.7 on the schematic, with the same pair conductance (4.47 and 4.44 mS). Magic writes
+``pre_layout=0`` on every extracted MOS. In the kit's parameter file that shortens the overlap
+length (lov) by 9 nm and the charge length (dlq) by 20 nm for the NMOS and 30 nm for the PMOS,
+on the assumption that the extraction adds the gate contact parasitics back, while Magic adds
+about 1 fF for a 24 um device. With the same sizes the extracted segment then shows less loss at
+the upstream input (2.57 against 3.30 mS per conductor at 14 GHz) and in the tap buffer (1.09
+against 1.45 mS). With ``pre_layout=0`` deleted from the extracted netlist the ring's pole grows
+at 1.51 nepers per ns, and its small-signal frequency falls from 12.96 to 12.06 GHz at code 0
+and from 15.65 to 14.11 GHz at code 15 at tt (one-off amp bench runs). The rows are judged on
+the netlist that the sign-off extracts, so its tuning and growth margins are optimistic by
+about that much. This stands on the pending list as a tool row.
+
+Amplitude through the PMOS in triode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Replacing the local mirror's NMOS by an ideal reference current moved the swing's slope against
+supply only from 1.37 to 1.24 V/V at tt, so the bias current is not the path. Most of the supply
+dependence is the pair PMOS in triode at the top of the swing, whose drop follows vddr. A pair
+PMOS of 36 um, an NMOS of 32 um, or coupling capacitors of 6 or 14 um left the slope at 1.2 to
+1.46 V/V. With the PMOS as a plain current source (its gate on the bias only) the ring died at
+0.85 mA a side. A gate bias of (1 + k) vddr on an ideal source gave 28 MHz/V of pushing at
+0.82 V/V for k = 0.3 and -308 MHz/V at 0.35 V/V for k = 0.6, so the pushing follows the pair
+PMOS's gate-source voltage, and the amplifier now carries a supply sense: a PMOS (8 um) whose
+gate takes the line's common mode through two 47 kOhm rhigh resistors from the upstream inputs
+and whose source sits on vddr through an rppd of about 5.7 kOhm. It takes current out of the
+local vbp diode that grows with vddr less the common mode, so the pair's gate-source voltage
+falls as vddr rises. The mirror is now 14.5:1 (MB1 1.5 um, MB2 1.65 um). A sense with an rhigh
+source resistor stopped the ring at fast, where the sense took 95 of 103 uA, because rhigh is
+25 % low at bcs and falls with temperature, so the source resistor is rppd. A longer MB1
+(0.26 um) gave more current, not less, through the reverse short-channel effect.
+
+Start-up at slow waits for the local PMOS bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A start-up run at slow of the second revision, with vbn held at its final value by an ideal
+source from 5 ns, still started to grow only near 14 ns, and with every segment's vbp also held
+the ring grew from about 6 ns and ready rose at 12.5 ns (diagnostic runs, not product
+netlists). The pair PMOS gate relaxes to vbp through its rhigh (4.9 kOhm at slow, not the
+3 kOhm of typical) and the 150 fF coupling capacitor, while the rising line common mode drags
+the gate up through that capacitor, so the amplifier current comes up with a time constant of
+about 1.6 ns after vddr. Doubling the local mirror and removing its 54 fF capacitor settled vbp
+about 2 ns sooner but left the gate lag. ready at slow is 18.7 ns with this revision (one
+start-up run), against the 17 ns of the budget.
+
 Recorded attempts on open rows
 ------------------------------
 
