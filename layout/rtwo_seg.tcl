@@ -32,14 +32,17 @@ set amp(x) 9.0
 set amp(lanes) 4                          ;# PMOS drain fingers between output lanes
 
 # tap buffer
-set buf(cin) 12.0
-set buf(res_l) 2.0
+set buf(cin) 8.0
 set buf(res_w) 0.5
-set buf(wn) 0.8
-set buf(nfn) 1
-set buf(wp) 3.5
-set buf(nfp) 2
-set buf(count) 6                          ;# separate NMOS and PMOS devices
+set buf(rn_l) 3.5                         ;# vbn to the NMOS gate
+set buf(rp1_l) 5.0                        ;# replica to the PMOS gate
+set buf(rp2_l) 9.5                        ;# output to the PMOS gate
+set buf(wn) 7.2
+set buf(nfn) 8
+set buf(wp) 16.0
+set buf(nfp) 8
+set buf(rep_wn) 0.3
+set buf(rep_wp) 0.26
 set buf(x) 10.0
 
 # decap
@@ -154,14 +157,22 @@ proc sources {x y wf nf ytap {inner 0}} {
     }
 }
 
-# gate via below finger k, far enough down to clear the drain Metal2; returns its centre
+# gate via below finger k, far enough down to clear the drain Metal2; returns its centre.
+# Below a narrow finger the contacts' Metal1 overhangs the diffusion, so the pad keeps 0.31
+# from the finger's centre.
 proc gate {x y wf nf {k 0}} {
     set xg [strip $x $nf [expr {$k + 0.5}]]
-    set top [expr {$y - $wf / 2.0 - 0.14}]
+    set top [expr {$y - max($wf / 2.0 + 0.14, 0.31)}]
     rect metal1 [expr {$xg - 0.2}] [expr {$top - 0.6}] [expr {$xg + 0.2}] $top
     set yg [expr {$top - 0.4}]
     via via1 $xg $yg
     return [list $xg $yg]
+}
+
+# Metal1 on the drain of a one-finger device too narrow for the minimum Metal1 area
+proc narrow {x y} {
+    set xs [strip $x 1 0]
+    rect metal1 [expr {$xs - 0.13}] [expr {$y - 0.1}] [expr {$xs + 0.13}] [expr {$y + 0.35}]
 }
 
 # gate vias every few fingers, each dropped on Metal2 to a bus at ybus
@@ -511,103 +522,136 @@ proc amp {ya} {
 
 # TAP BUFFERS
 # One buffer on each side, mirrored. Rows from the bottom: NMOS gate bus, NMOS, PMOS gate
-# bus, PMOS, with both bias resistors on the inner end and both coupling capacitors on the
-# outer end. The input is only the capacitors' top plates and the TopMetal1 between them.
+# bus, PMOS. From the inner end: the PMOS bias replica in both rows, the output inverter,
+# Rp1, Rn under Rp2, then Cn under Cp. The gate buses end at their capacitors, so Rn and Rp1
+# sit beyond the devices and only the DC nets vbn and vbp cross the rows. The input is only
+# the capacitors' top plates and the TopMetal1 between them.
 
 proc buffer {yb} {
     global buf side
     set tag [expr {$side > 0 ? "n" : "p"}]
     set bx $buf(x)
-    set wn [snap [expr {$buf(wn) / $buf(nfn)}]]
-    set wp [snap [expr {$buf(wp) / $buf(nfp)}]]
-    set xrp [expr {$bx + 1.5}]
-    set npitch [expr {$buf(nfn) * 0.51 + 0.9}]
-    set ppitch [expr {$buf(nfp) * 0.51 + 1.4}]
-    set xn0 [expr {$bx + 3.8}]
-    set xp0 [expr {$bx + 4.2}]
-    set xnlast [expr {$xn0 + ($buf(count) - 1) * $npitch}]
-    set xplast [expr {$xp0 + ($buf(count) - 1) * $ppitch}]
+    set nfn $buf(nfn)
+    set nfp $buf(nfp)
+    set wn [snap [expr {$buf(wn) / $nfn}]]
+    set wp [snap [expr {$buf(wp) / $nfp}]]
+    set wrn $buf(rep_wn)
+    set wrp $buf(rep_wp)
     set half [expr {$buf(cin) / 2.0}]
+    set rcn [expr {$buf(rn_l) / 2.0 + 0.28}]
+    set rc1 [expr {$buf(rp1_l) / 2.0 + 0.28}]
+    set rc2 [expr {$buf(rp2_l) / 2.0 + 0.28}]
 
-    # NMOS row on the gn bus
+    # columns
+    set xrep $bx
+    set xm0 [expr {$xrep + 1.3}]
+    set xn [expr {$xm0 + $nfn * 0.255}]
+    set xp [expr {$xm0 + $nfp * 0.255}]
+    set xl [expr {$xrep - 0.255 - 0.3}]
+    set xnr [expr {$xn + $nfn * 0.255 + 0.3}]
+    set xpr [expr {$xp + $nfp * 0.255 + 0.3}]
+    set xr1 [expr {max($xnr, $xpr) + 1.4}]
+    set xr2 [expr {$xr1 + 1.3}]
+    set xo [expr {$xr2 + 1.6}]
+    set xc [expr {$xr2 + 3.6 + $half + 0.6}]
+
+    # rows
     set yn [expr {$yb + 1.44 + $wn / 2.0}]
     set yndb [expr {$yn + $wn / 2.0 + 0.1}]
     set yntap [expr {$yndb + 0.7}]
-    for {set k 0} {$k < $buf(count)} {incr k} {
-        set x [expr {$xn0 + $k * $npitch}]
-        mos sg13_lv_nmos xmbn$tag$k [sx $x] $yn $wn $buf(nfn)
-        sources [sx $x] $yn $wn $buf(nfn) $yntap
-        drains [sx $x] $yn $wn $buf(nfn) $yndb
-        lassign [gate [sx $x] $yn $wn $buf(nfn)] xg yg
-        rect metal2 [expr {$xg - 0.13}] $yb [expr {$xg + 0.13}] $yg
-    }
-    set xnl [expr {$xn0 - $buf(nfn) * 0.255 - 0.3}]
-    set xnr [expr {$xnlast + $buf(nfn) * 0.255 + 0.3}]
-    tap p [sx $xnl] [sx $xnr] $yntap [sx $xnl] [sx $::strap(vss)]
-    set ::buf(vss_rail) $yntap
-    mrect metal2 [expr {$xn0 - 0.6}] $yndb [expr {$xnlast}] [expr {$yndb + 0.4}]
-
-    # PMOS row on the gp bus, drains on the middle strip for a smaller output junction
-    set yi [expr {$yntap + 1.0}]
+    set yvbn [expr {$yb + 0.15 + 2 * $rcn}]
+    set yi [expr {max($yntap + 1.0, $yvbn + 1.1)}]
     set yp [expr {$yi + 1.54 + $wp / 2.0}]
     set ypdb [expr {$yp + $wp / 2.0 + 0.1}]
     set yptap [expr {$ypdb + 0.7}]
-    for {set k 0} {$k < $buf(count)} {incr k} {
-        set x [expr {$xp0 + $k * $ppitch}]
-        mos sg13_lv_pmos xmbp$tag$k [sx $x] $yp $wp $buf(nfp) 1
-        sources [sx $x] $yp $wp $buf(nfp) $yptap 1
-        drains [sx $x] $yp $wp $buf(nfp) $ypdb 1
-        lassign [gate [sx $x] $yp $wp $buf(nfp)] xg yg
-        rect metal2 [expr {$xg - 0.13}] $yi [expr {$xg + 0.13}] $yg
-    }
-    set xpl [expr {$xp0 - $buf(nfp) * 0.255 - 0.3}]
-    set xpr [expr {$xplast + $buf(nfp) * 0.255 + 0.3}]
-    tap n [sx $xpl] [sx $xpr] $yptap [sx $xpl] [sx $::strap(vddr)]
+    set yvbp [expr {$yi + 0.15 + 2 * $rc1}]
+    set yout [expr {$yi + 0.15 + 2 * $rc2}]
+    set ycn [expr {$yb + 0.85 + $half + 0.6}]
+    set ycp [expr {$ycn + 2 * ($half + 0.6) + 1.0}]
+
+    # NMOS row: the output NMOS on the gn bus, its replica on vbn
+    mos sg13_lv_nmos xmbn$tag [sx $xn] $yn $wn $nfn 1
+    sources [sx $xn] $yn $wn $nfn $yntap 1
+    drains [sx $xn] $yn $wn $nfn $yndb 1
+    gates [sx $xn] $yn $wn $nfn 2 $yb
+    mos sg13_lv_nmos xmrn$tag [sx $xrep] $yn $wrn 1
+    sources [sx $xrep] $yn $wrn 1 $yntap
+    drains [sx $xrep] $yn $wrn 1 $yndb
+    narrow [sx $xrep] $yn
+    tap p [sx $xl] [sx $xnr] $yntap [sx $xl] [sx $::strap(vss)]
+    set ::buf(vss_rail) $yntap
+
+    # PMOS row: the output PMOS on the gp bus, the replica diode
+    mos sg13_lv_pmos xmbp$tag [sx $xp] $yp $wp $nfp 1
+    sources [sx $xp] $yp $wp $nfp $yptap 1
+    drains [sx $xp] $yp $wp $nfp $ypdb 1
+    gates [sx $xp] $yp $wp $nfp 2 $yi
+    mos sg13_lv_pmos xmrp$tag [sx $xrep] $yp $wrp 1
+    sources [sx $xrep] $yp $wrp 1 $yptap
+    drains [sx $xrep] $yp $wrp 1 $ypdb
+    narrow [sx $xrep] $yp
+    tap n [sx $xl] [sx $xpr] $yptap [sx $xl] [sx $::strap(vddr)]
     set ::buf(vddr_rail) $yptap
-    mrect nwell [expr {$xpl - 0.4}] [expr {$yp - $wp / 2.0 - 0.31}] [expr {$xpr + 0.4}] [expr {$yptap + 0.85}]
-    mrect metal2 [expr {$xrp - 0.18}] $ypdb [expr {$xplast + 0.6}] [expr {$ypdb + 0.4}]
-    label_port t$tag metal2 [sx [expr {$xp0 + 1.0}]] $ypdb [sx [expr {$xp0 + 1.5}]] [expr {$ypdb + 0.4}]
+    mrect nwell [expr {$xl - 0.4}] [expr {$yp - $wp / 2.0 - 0.31}] [expr {$xpr + 0.4}] [expr {$yptap + 0.85}]
 
-    # NMOS drains to PMOS drains
-    foreach k {1 4} {
-        set xs [expr {$xn0 + $k * $npitch - $buf(nfn) * 0.255}]
-        via via2 [sx $xs] [expr {$yndb + 0.2}]
-        via via2 [sx $xs] [expr {$ypdb + 0.2}]
-        mrect metal3 [expr {$xs - 0.1}] [expr {$yndb + 0.2}] [expr {$xs + 0.1}] [expr {$ypdb + 0.2}]
+    # output: NMOS drains to PMOS drains, the PMOS drain bar on to Rp2's top
+    foreach i {1 5} {
+        set xs [strip [sx $xn] $nfn $i]
+        via via2 $xs [expr {$yndb + 0.2}]
+        via via2 $xs [expr {$ypdb + 0.2}]
+        rect metal3 [expr {$xs - 0.1}] [expr {$yndb + 0.2}] [expr {$xs + 0.1}] [expr {$ypdb + 0.2}]
     }
+    mrect metal2 [expr {$xp + (1 - $nfp / 2.0) * 0.51}] $ypdb [expr {$xo + 0.13}] [expr {$ypdb + 0.4}]
+    mrect metal2 [expr {$xo - 0.13}] $ypdb [expr {$xo + 0.13}] [expr {$yout + 0.18}]
+    mrect metal2 [expr {$xr2 - 0.18}] [expr {$yout - 0.18}] [expr {$xo + 0.13}] [expr {$yout + 0.18}]
+    label_port t$tag metal2 [sx [expr {$xpr - 0.3}]] $ypdb [sx [expr {$xpr + 0.3}]] [expr {$ypdb + 0.4}]
 
-    # Rn from vbn down to the gn bus, Rp from the output down to the gp bus
-    set rc [expr {$buf(res_l) / 2.0 + 0.28}]
-    res rhigh xrn$tag [sx $bx] [expr {$yb + 0.15 + $rc}] $buf(res_w) $buf(res_l)
-    set ::buf(vbn) [expr {$yb + 0.15 + 2 * $rc}]
-    mrect metal2 0 [expr {$::buf(vbn) - 0.15}] [expr {$bx + 0.18}] [expr {$::buf(vbn) + 0.15}]
-    res rhigh xrp$tag [sx $xrp] [expr {$yi + 0.15 + $rc}] $buf(res_w) $buf(res_l)
-    set yrp [expr {$yi + 0.15 + 2 * $rc}]
-    mrect metal2 [expr {$xrp - 0.18}] $ypdb [expr {$xrp + 0.18}] $yrp
+    # replica: drains and the diode's gate on one Metal3 lane, then vbp above the rows to Rp1
+    lassign [gate [sx $xrep] $yp $wrp 1] xgr ygr
+    set xlane [strip [sx $xrep] 1 0]
+    via via2 $xlane [expr {$yndb + 0.2}]
+    via via2 $xlane [expr {$ypdb + 0.2}]
+    via via2 $xgr $ygr
+    via via2 $xlane $yvbp
+    rect metal3 [expr {$xlane - 0.1}] [expr {$yndb + 0.2}] [expr {$xlane + 0.1}] $yvbp
+    rect metal3 [expr {min($xlane, $xgr) - 0.1}] [expr {$ygr - 0.1}] [expr {max($xlane, $xgr) + 0.1}] [expr {$ygr + 0.1}]
+    mrect metal2 [expr {$xrep - 0.255 - 0.2}] [expr {$yvbp - 0.18}] [expr {$xr1 + 0.18}] [expr {$yvbp + 0.18}]
 
-    # coupling capacitors, Cp nearer the rows; each bottom plate is reached by a Metal5
-    # strip that stops at the MIM edge
-    set ycap [expr {$yb + 0.85 + $half + 0.6}]
-    set xcp [expr {$xpr + 0.4 + 2.5 + $half + 0.6}]
-    set xcn [expr {$xcp + 2 * ($half + 0.6) + 1.0}]
-    cap xcp$tag [sx $xcp] $ycap $buf(cin)
-    cap xcn$tag [sx $xcn] $ycap $buf(cin)
+    # resistors: Rn from vbn down to the gn bus, Rp1 and Rp2 up from the gp bus
+    res rhigh xrn$tag [sx $xr2] [expr {$yb + 0.15 + $rcn}] $buf(res_w) $buf(rn_l)
+    res rhigh xrpa$tag [sx $xr1] [expr {$yi + 0.15 + $rc1}] $buf(res_w) $buf(rp1_l)
+    res rhigh xrpb$tag [sx $xr2] [expr {$yi + 0.15 + $rc2}] $buf(res_w) $buf(rp2_l)
 
-    set xgp [expr {$xcp - $half - 1.4}]
-    mrect metal2 [expr {$xrp - 0.18}] $yi [expr {$xgp + 0.2}] [expr {$yi + 0.3}]
-    stack [sx $xgp] [expr {$yi + 0.15}] 2 5
-    mrect metal5 [expr {$xgp - 0.2}] [expr {$yi - 0.05}] [expr {$xcp - $half}] [expr {$yi + 0.35}]
+    # vbn from the centre to the replica's gate and on between the rows to Rn's top
+    set ::buf(vbn) $yvbn
+    lassign [gate [sx $xrep] $yn $wrn 1] xgn ygn
+    set xv [expr {$xrep + 0.6}]
+    mrect metal2 0 [expr {$yvbn - 0.15}] [expr {$xr2 + 0.18}] [expr {$yvbn + 0.15}]
+    mrect metal2 [expr {$xv - 0.13}] [expr {$ygn - 0.13}] [expr {$xv + 0.13}] $yvbn
+    rect metal2 [expr {min([sx $xv], $xgn) - 0.13}] [expr {$ygn - 0.13}] [expr {max([sx $xv], $xgn) + 0.13}] [expr {$ygn + 0.13}]
 
-    set xgn [expr {$xcn - 2.0}]
-    mrect metal2 [expr {$bx - 0.18}] $yb [expr {$xgn + 0.2}] [expr {$yb + 0.3}]
+    # coupling capacitors stacked beyond the resistors, Cn on the gn bus and Cp above it.
+    # Each bottom plate is reached by a Metal5 strip that stops at the MIM edge.
+    cap xcn$tag [sx $xc] $ycn $buf(cin)
+    cap xcp$tag [sx $xc] $ycp $buf(cin)
+
+    set xgn [expr {$xc - 2.0}]
+    mrect metal2 [expr {$xm0 - 0.2}] $yb [expr {$xgn + 0.2}] [expr {$yb + 0.3}]
     stack [sx $xgn] [expr {$yb + 0.15}] 2 5
-    mrect metal5 [expr {$xgn - 0.2}] [expr {$yb - 0.05}] [expr {$xgn + 0.2}] [expr {$ycap - $half}]
+    mrect metal5 [expr {$xgn - 0.2}] [expr {$yb - 0.05}] [expr {$xgn + 0.2}] [expr {$ycn - $half}]
+
+    set xgp [expr {$xc - $half - 1.4}]
+    set ygp [expr {$ycp - $half - 0.35}]
+    mrect metal2 [expr {$xm0 - 0.2}] $yi [expr {$xgp + 0.2}] [expr {$yi + 0.3}]
+    stack [sx $xgp] [expr {$yi + 0.15}] 2 5
+    mrect metal5 [expr {$xgp - 0.2}] [expr {$yi - 0.05}] [expr {$xgp + 0.2}] [expr {$ygp + 0.2}]
+    mrect metal5 [expr {$xgp - 0.2}] [expr {$ygp - 0.2}] [expr {$xc - $half}] [expr {$ygp + 0.2}]
 
     # input: a short TopMetal1 bridge between the top plates
-    mrect metal6 [expr {$xcp + $half - 1.0}] [expr {$ycap - 1.0}] [expr {$xcn - $half + 1.0}] [expr {$ycap + 1.0}]
-    label_port b$tag metal6 [sx [expr {$xcp + $half}]] [expr {$ycap - 0.5}] \
-        [sx [expr {$xcp + $half + 1.0}]] [expr {$ycap + 0.5}]
-    return [expr {max($ycap + $half + 1.2, $yptap + 1.0, $yrp + 0.6)}]
+    mrect metal6 [expr {$xc - 1.0}] [expr {$ycn + $half - 1.0}] [expr {$xc + 1.0}] [expr {$ycp - $half + 1.0}]
+    label_port b$tag metal6 [sx [expr {$xc - 0.5}]] [expr {$ycn + $half + 0.1}] \
+        [sx [expr {$xc + 0.5}]] [expr {$ycn + $half + 0.9}]
+    return [expr {max($ycp + $half + 1.2, $yptap + 1.0, $yout + 0.6)}]
 }
 
 proc buffers {yb} {
