@@ -6,11 +6,11 @@ RTWO start-up from power-down, with seeded noise
 .include benches/probes.spice
 
 * Released at 0.2 ns with no preset. At slow the run covers the 20 ns that ready may take and the
-* nanosecond after it in which the swing is read; typical and fast are ready near 14.5 and 11 ns
-* and run 17 and 13 ns. The noise current, 1.3 uA rms in 5 ps steps at each amplifier
+* nanosecond after it in which the swing is read. Typical and fast, ready near 14.8 and 14.5 ns,
+* both run 17 ns. The noise current, 1.3 uA rms in 5 ps steps at each amplifier
 * node, is the thermal noise of the 1.1 mS tank loss over that bandwidth.
 xb rtwo_bench vsup={vdd} code=0 en0=0 ten=0.2n kick=0 noise=1.3u
-.csparam tstart={vdd < 1.17 ? 21.5e-9 : (vdd > 1.23 ? 13e-9 : 17e-9)}
+.csparam tstart={vdd < 1.17 ? 21.5e-9 : 17e-9}
 
 * every ring node
 .save v(xb.xtop.xring.l0p) v(xb.xtop.xring.l0n) v(xb.xtop.xring.k0p) v(xb.xtop.xring.k0n) v(xb.xtop.xring.x0.m1p) v(xb.xtop.xring.x0.m1n) v(xb.xtop.xring.x0.m2p) v(xb.xtop.xring.x0.m2n) v(xb.xtop.xring.x0.m3p) v(xb.xtop.xring.x0.m3n) v(xb.xtop.xring.x0.bp) v(xb.xtop.xring.x0.bn)

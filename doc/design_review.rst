@@ -238,3 +238,66 @@ Findings of the review of the second revision
        AC-coupled, so the line-side capacitance moves by 0.2 to 0.4 fF/V over the corners on the
        extracted segment.
      - ``buffer_supply``
+
+Findings of the review of the drawn second revision
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 26 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Pushing goes through the amplitude, which the rails set
+     - Extracted segment, code 8: 480 MHz/V at tt, the swing at a0p up 55 mV for 40 mV of supply,
+       the node between 0.14 and 0.95 V at 1.215 V.
+     - blocker
+     - The swing against supply follows the pair PMOS's gate-source voltage more than the bias
+       current. The amplifier's local bias now carries a supply sense that lowers that voltage as
+       vddr rises, the bank's off plates sit on a level from rtwo_bias, and the pushing bench
+       prints the swing at both supplies, both peaks' drops and the common mode. Pushing is still
+       over the limit at slow, where the swing grows 1.96 V per volt.
+     - ``pushing`` at every corner, ``pushing.swing_stub_v_per_v``
+   * - Main function lost on the drawn segment
+     - No tap reached both rails at tt (0.16 to 1.04 V) after the buffer NMOS was cut for power.
+     - blocker
+     - Tap buffer on 96 fF coupling capacitors with a larger NMOS and a replica-biased PMOS, 27 fF
+       of line-side capacitance instead of 32.6. The tune bench prints the worst tap of each rail
+       at codes 0 and 15, and the power of each part is read on the extracted segment with
+       ``make power-split``.
+     - ``main_typical``, ``main_corners``, ``supply_power``
+   * - The ring barely starts at ss and 85 C
+     - Forward growth at code 0 of 0.24 Np/ns at ss, 85 C, 1.14 V in the crossings record.
+     - serious
+     - An own row at the slow corner and 85 C. The amplifiers' current falls by a third there,
+       and the row is not met yet.
+     - ``amp_growth_slow_hot``, ``make crossings``
+   * - CI over its CPU budget
+     - 232 core-minutes with other runs on the machine, 200 in the project's own record.
+     - serious
+     - The model bench takes the bank's steps from the ring's small-signal resonance, so it runs
+       three transients a corner instead of eight, and the presets take each corner's common mode.
+       The cost of the clean-clone run is in README.md and on the pending list.
+     - ``time .ci/run``
+   * - Swing floor and headroom at slow
+     - 0.85 Vpp leaves 0.256 V for both peaks' drops at slow, against 0.48 V measured.
+     - blocker
+     - Budget of 0.78 to 0.95 Vpp and 0.30 V for both drops. The pushing bench prints both drops
+       (0.13 and 0.18 V at slow, vdd - 20 mV, code 8, in one run of this revision) with a swing of
+       0.77 Vpp.
+     - ``pushing.drop_top_v``, ``pushing.drop_bottom_v``
+   * - Power budget in schematic figures
+     - 26.4 mW on the schematic against 28.95 mW extracted.
+     - serious
+     - Every part as an extracted figure from ``make power-split``: amplifiers, tap buffers,
+       dummies and the rest (doc/datasheet.rst).
+     - ``supply_power``, ``make power-split``
+   * - A slow amplitude loop passes the settle rule unsettled
+     - With a 5 ns loop the 2 MHz rule passes while two thirds of the correction is missing.
+     - serious
+     - No amplitude loop. The supply sense acts on the bias through a 47 kOhm filter of about
+       0.5 ns, inside the settling that the pushing bench waits for.
+     - ``pushing``

@@ -23,7 +23,7 @@ set amp(nfp) 8
 set amp(cc) 10.0                          ;# PMOS gate coupling
 set amp(rb_l) 1.0
 set amp(rb_w) 0.5
-set amp(bias_wn) 1.5
+set amp(bias_wn) 1.41
 set amp(bias_nfn) 3
 set amp(bias_wp) 1.65
 set amp(bias_nfp) 3

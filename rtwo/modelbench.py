@@ -41,16 +41,14 @@ EXTRACTED_MARK = "* rtwo_seg, extracted"
 
 
 def run_length(vdd):
-    """Length of each run at a corner's supply, in s.
+    """Length of each run at a corner's supply, in s, the tstop of benches/preset.spice.
 
-    The runs settle from the preset within 2.3, 1.5 and 0.4 ns at slow, typical and fast on
-    the drawn segment, and the rule then needs two 1 ns windows.
+    The runs settle from the preset within about 0.5, 1.9 and 1.2 ns at slow, typical and fast
+    on the drawn segment, and the rule then needs two 1 ns windows.
     """
-    if vdd < 1.17:
-        return 4.5e-9
-    if vdd > 1.23:
-        return 2.6e-9
-    return 3.7e-9
+    if vdd < 1.17 or vdd > 1.23:
+        return 3.6e-9
+    return 4.3e-9
 
 
 def table_name(index):

@@ -287,7 +287,7 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
 
 def test_deck_runs_every_condition_in_order():
     text = modelbench.deck("h.spice", "n.spice", 1.2)
-    assert text.count("tran 1p 3.7e-09") == len(modelbench.CONDITIONS)
+    assert text.count("tran 1p 4.3e-09") == len(modelbench.CONDITIONS)
     tables = [line.split()[1] for line in text.splitlines() if line.startswith("wrdata")]
     assert tables == [modelbench.table_name(index) for index in range(len(modelbench.CONDITIONS))]
     assert tables == ["model_c15_+0mv.txt", "model_c8_+0mv.txt", "model_c8_+20mv.txt"]
