@@ -97,7 +97,10 @@ Results
 -------
 
 Every figure below comes from the clean-clone CI run of commit 34ec7f8 (``signoff run
-signoff/rtwo.toml``), unless its source says otherwise. "Extracted" means the whole circuit with
+signoff/rtwo.toml``), unless its source says otherwise. That run is of the second revision. The
+third revision (reworked tap buffers, the bank's off plates on a level from rtwo_bias, the
+amplifier's mirror trimmed for power) has not been restated here yet, and its sign-off figures
+are in README.md. "Extracted" means the whole circuit with
 the extracted segment in all eight positions of the ring and the header, bias and detector from
 their schematics. "Model" means the behavioural model of ``rtwo/model.py``, fitted by the model
 bench at the same corner on the extracted segment. A dash is a corner at which the row is not run.

@@ -357,14 +357,20 @@ PMOS of 36 um, an NMOS of 32 um, or coupling capacitors of 6 or 14 um left the s
 1.46 V/V. With the PMOS as a plain current source (its gate on the bias only) the ring died at
 0.85 mA a side. A gate bias of (1 + k) vddr on an ideal source gave 28 MHz/V of pushing at
 0.82 V/V for k = 0.3 and -308 MHz/V at 0.35 V/V for k = 0.6, so the pushing follows the pair
-PMOS's gate-source voltage, and the amplifier now carries a supply sense: a PMOS (8 um) whose
-gate takes the line's common mode through two 47 kOhm rhigh resistors from the upstream inputs
-and whose source sits on vddr through an rppd of about 5.7 kOhm. It takes current out of the
-local vbp diode that grows with vddr less the common mode, so the pair's gate-source voltage
-falls as vddr rises. The mirror is now 14.5:1 (MB1 1.5 um, MB2 1.65 um). A sense with an rhigh
-source resistor stopped the ring at fast, where the sense took 95 of 103 uA, because rhigh is
-25 % low at bcs and falls with temperature, so the source resistor is rppd. A longer MB1
-(0.26 um) gave more current, not less, through the reverse short-channel effect.
+PMOS's gate-source voltage. A supply sense was then added to the local bias: a PMOS (8 um)
+whose gate took the line's common mode through two 47 kOhm rhigh resistors from the upstream
+inputs and whose source sat on vddr through an rppd of about 5.7 kOhm, taking current out of
+the vbp diode as vddr rose, with a 14.5:1 mirror. On the extracted segment it gave 253, 184 and
+91 MHz/V at tt, slow and fast with the second revision's buffers, and 443 MHz/V at slow with
+the reworked buffers, whose lower loss raises the swing. Under mismatch it failed: in the phase
+bench at tt, 4 of 30 samples lost their oscillation (the swing at code 15 fell from 0.65 to
+0.2 Vpp within 3 ns), because the pair current becomes the difference of two similar currents,
+and 16 more still drifted by 2.1 to 2.6 MHz between the last two windows of the 3.7 ns run. The
+sense was taken back, and the amplifier is the second revision's with its local mirror's NMOS
+at 1.88 um (four fingers of 0.47 um) for the power row. A sense with an rhigh source resistor
+had already stopped the ring at fast, where the sense took 95 of 103 uA, because rhigh is 25 %
+low at bcs and falls with temperature. A longer MB1 (0.26 um) gave more current, not less,
+through the reverse short-channel effect.
 
 Start-up at slow waits for the local PMOS bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

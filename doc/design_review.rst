@@ -256,10 +256,11 @@ Findings of the review of the drawn second revision
        the node between 0.14 and 0.95 V at 1.215 V.
      - blocker
      - The swing against supply follows the pair PMOS's gate-source voltage more than the bias
-       current. The amplifier's local bias now carries a supply sense that lowers that voltage as
-       vddr rises, the bank's off plates sit on a level from rtwo_bias, and the pushing bench
-       prints the swing at both supplies, both peaks' drops and the common mode. Pushing is still
-       over the limit at slow, where the swing grows 1.96 V per volt.
+       current. The bank's off plates now sit on a level from rtwo_bias, and the pushing bench
+       prints the swing at both supplies, both peaks' drops and the common mode. A supply sense
+       on the amplifier's local bias lowered pushing to 184 to 253 MHz/V but lost the
+       oscillation in 4 of 30 mismatch samples, so it was taken back (doc/design_notes.rst).
+       Pushing stays over the limit.
      - ``pushing`` at every corner, ``pushing.swing_stub_v_per_v``
    * - Main function lost on the drawn segment
      - No tap reached both rails at tt (0.16 to 1.04 V) after the buffer NMOS was cut for power.
@@ -279,15 +280,14 @@ Findings of the review of the drawn second revision
      - 232 core-minutes with other runs on the machine, 200 in the project's own record.
      - serious
      - The model bench takes the bank's steps from the ring's small-signal resonance, so it runs
-       three transients a corner instead of eight, and the presets take each corner's common mode.
-       The cost of the clean-clone run is in README.md and on the pending list.
+       three transients a corner instead of eight. The cost of the clean-clone run is in
+       README.md and on the pending list.
      - ``time .ci/run``
    * - Swing floor and headroom at slow
      - 0.85 Vpp leaves 0.256 V for both peaks' drops at slow, against 0.48 V measured.
      - blocker
      - Budget of 0.78 to 0.95 Vpp and 0.30 V for both drops. The pushing bench prints both drops
-       (0.13 and 0.18 V at slow, vdd - 20 mV, code 8, in one run of this revision) with a swing of
-       0.77 Vpp.
+       and the swing at both supplies, at every corner (README.md gives the sign-off run's).
      - ``pushing.drop_top_v``, ``pushing.drop_bottom_v``
    * - Power budget in schematic figures
      - 26.4 mW on the schematic against 28.95 mW extracted.
@@ -298,6 +298,5 @@ Findings of the review of the drawn second revision
    * - A slow amplitude loop passes the settle rule unsettled
      - With a 5 ns loop the 2 MHz rule passes while two thirds of the correction is missing.
      - serious
-     - No amplitude loop. The supply sense acts on the bias through a 47 kOhm filter of about
-       0.5 ns, inside the settling that the pushing bench waits for.
+     - No amplitude loop.
      - ``pushing``

@@ -23,20 +23,13 @@ set amp(nfp) 8
 set amp(cc) 10.0                          ;# PMOS gate coupling
 set amp(rb_l) 1.0
 set amp(rb_w) 0.5
-set amp(bias_wn) 1.41
-set amp(bias_nfn) 3
-set amp(bias_wp) 1.65
+set amp(bias_wn) 1.88
+set amp(bias_nfn) 4
+set amp(bias_wp) 3.0
 set amp(bias_nfp) 3
 set amp(cb) 6.0                           ;# bias decoupling
 set amp(x) 9.0
 set amp(lanes) 4                          ;# PMOS drain fingers between output lanes
-
-# supply sense
-set sense(w) 8.0
-set sense(nf) 8
-set sense(rs_l) 11.0                      ;# rppd source resistor
-set sense(rf_l) 14.5                      ;# rhigh common-mode taps
-set sense(xrs) 5.0
 
 # tap buffer
 set buf(cin) 8.0
@@ -470,7 +463,6 @@ proc amp_half {ya} {
     set ::amp(xrb) $xrb
     set ::amp(xpend) [expr {$xp + $amp(nfp) * 0.255 + 0.3}]
     set ::amp(xnend) $xnend
-    set ::amp(xisland) $xisland
     return [expr {max($ycc + $amp(cc) / 2.0 + 0.6, $yndb + 0.4)}]
 }
 
@@ -532,7 +524,6 @@ proc amp {ya} {
     set ycb [expr {$top + 1.0 + $amp(cb) / 2.0 + 0.6}]
     set ymim [expr {$ycb - $amp(cb) / 2.0}]
     cap xcb 0 $ycb $amp(cb)
-    set ::amp(cbtop) [expr {$ycb + $amp(cb) / 2.0 + 0.6}]
     set ystack [expr {$ymim - 1.2}]
     rect metal3 [expr {$xl - 0.1}] [expr {$ya + 0.15}] [expr {$xl + 0.1}] $ystack
     stack $xl $ystack 3 5
@@ -544,65 +535,6 @@ proc amp {ya} {
     topvia $xv $yisland
     rect metal6 0 [expr {$yisland - 1.0}] [expr {$xv + 1.0}] [expr {$ymim + 2.0}]
     return [expr {$ycb + $amp(cb) / 2.0 + 0.6}]
-}
-
-# SUPPLY SENSE
-# The common-mode taps rise from the landing islands of both inputs, outside the NMOS rows, to
-# the sense PMOS gate bus above the amplifier. The sense PMOS sits on the centre line with its
-# source resistor hanging down beside the bias capacitor, and its drain drops on Metal5 into
-# that capacitor's bottom plate, which is vbp.
-
-proc sense {yb} {
-    global sense strap
-    set wf [snap [expr {$sense(w) / $sense(nf)}]]
-    set nf $sense(nf)
-
-    # common-mode taps, each standing on its input's landing island outside the NMOS tap
-    set xrf $::amp(xisland)
-    set yrb [expr {$::amp(yi) + 0.15}]
-    set pad [expr {$sense(rf_l) / 2.0 + 0.24}]
-    set yrt [expr {$yrb + 2 * $pad}]
-    foreach s {1 -1} {
-        res rhigh xrf[expr {$s > 0 ? "p" : "n"}] [expr {$s * $xrf}] [expr {$yrb + $pad}] 0.5 $sense(rf_l)
-    }
-    set ygb [expr {max($yrt, $yb) - 0.15}]
-    rect metal2 [expr {-$xrf - 0.18}] $ygb [expr {$xrf + 0.18}] [expr {$ygb + 0.3}]
-    foreach s {1 -1} {
-        set x [expr {$s * $xrf}]
-        rect metal2 [expr {$x - 0.18}] [expr {$yrt - 0.185}] [expr {$x + 0.18}] [expr {$ygb + 0.3}]
-    }
-
-    # sense PMOS, drains to a Metal2 bar, sources up to a Metal1 bar, its well tied above
-    set yp [expr {$ygb + 0.3 + 0.4 + 0.74 + $wf / 2.0}]
-    set ydb [expr {$yp + $wf / 2.0 + 0.1}]
-    set ysb [expr {$ydb + 0.7}]
-    set ytap [expr {$ysb + 1.0}]
-    set xend [expr {$nf * 0.255 + 0.3}]
-    mos sg13_lv_pmos xms 0 $yp $wf $nf
-    sources 0 $yp $wf $nf $ysb
-    drains 0 $yp $wf $nf $ydb
-    gates 0 $yp $wf $nf 4 $ygb
-    rect metal1 [strip 0 $nf 1] [expr {$ysb + 0.02}] [expr {$sense(xrs) + 0.2}] [expr {$ysb + 0.48}]
-    tap n [expr {-$xend}] $xend $ytap [expr {-$strap(vddr)}] $strap(vddr)
-    rect nwell [expr {-$xend - 0.4}] [expr {$yp - $wf / 2.0 - 0.31}] [expr {$xend + 0.4}] [expr {$ytap + 0.85}]
-    rail_vias $ytap vddr
-
-    # drain into the bias capacitor's bottom plate
-    set xd [strip 0 $nf 0]
-    stack $xd [expr {$ydb + 0.2}] 2 5
-    rect metal5 [expr {$xd - 0.2}] [expr {$::amp(cbtop) - 0.45}] [expr {$xd + 0.2}] [expr {$ydb + 0.2}]
-
-    # source resistor from the source bar down to a vddr rail
-    set rpad [expr {$sense(rs_l) / 2.0 + 0.24}]
-    set ytop [expr {$ysb + 0.25}]
-    res rppd xrs $sense(xrs) [expr {$ytop - $rpad}] 0.5 $sense(rs_l)
-    set ybot [expr {$ytop - 2 * $rpad}]
-    foreach y [list $ytop $ybot] {
-        rect metal2 [expr {$sense(xrs) - 0.18}] [expr {$y - 0.3}] [expr {$sense(xrs) + 0.18}] [expr {$y + 0.3}]
-    }
-    rect metal1 [expr {$sense(xrs) - 0.23}] [expr {$ybot - 0.23}] $strap(vddr) [expr {$ybot + 0.23}]
-    stack $strap(vddr) $ybot 1 3
-    return [expr {$ytap + 1.0}]
 }
 
 # TAP BUFFERS
@@ -815,7 +747,6 @@ set top [decap 0.0]
 set top [bank [expr {$top + 2.0}]]
 set top [buffers [expr {$top + 3.0}]]
 set top [amp [expr {$top + 3.0}]]
-set top [sense [expr {$top + 0.5}]]
 straps 0.0 $top
 
 select top cell

@@ -28,7 +28,7 @@ C {lab_pin.sym} 0 -220 0 0 {name=l10 lab=gate_p}
 C {sg13g2_pr/rhigh.sym} -150 -250 0 0 {name=RB1 w=0.5u l=1.0u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -150 -280 0 0 {name=l11 lab=vbp}
 C {lab_pin.sym} -150 -220 0 0 {name=l12 lab=gate_p}
-T {Mirror of the local vbp diode, 14.5:1,} 260 -290 0 0 0.15 0.15 {}
+T {Mirror of the local vbp diode, 8:1,} 260 -290 0 0 0.15 0.15 {}
 T {sets the pair current. Gate AC-coupled} 260 -275 0 0 0.15 0.15 {}
 T {from the lagged upstream node.} 260 -260 0 0 0.15 0.15 {}
 T {Gate DC-coupled to the upstream node, so the} 260 -90 0 0 0.15 0.15 {}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 1000 -220 0 0 {name=l22 lab=gate_n}
 C {sg13g2_pr/rhigh.sym} 850 -250 0 0 {name=RB2 w=0.5u l=1.0u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 850 -280 0 0 {name=l23 lab=vbp}
 C {lab_pin.sym} 850 -220 0 0 {name=l24 lab=gate_n}
-T {Mirror of the local vbp diode, 14.5:1,} 1260 -290 0 0 0.15 0.15 {}
+T {Mirror of the local vbp diode, 8:1,} 1260 -290 0 0 0.15 0.15 {}
 T {sets the pair current. Gate AC-coupled} 1260 -275 0 0 0.15 0.15 {}
 T {from the lagged upstream node.} 1260 -260 0 0 0.15 0.15 {}
 T {Gate DC-coupled to the upstream node, so the} 1260 -90 0 0 0.15 0.15 {}
@@ -62,12 +62,12 @@ T {Vgs sets the line common mode near vddr/2.} 1260 -60 0 0 0.15 0.15 {}
 T {150 fF, about 5x the PMOS gate} 940 -200 0 0 0.15 0.15 {}
 T {3 kOhm, settles the gate in 0.5 ns} 790 -200 0 0 0.15 0.15 {}
 T {LOCAL PMOS BIAS} -300 130 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MB1 l=0.13u w=1.41u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MB1 l=0.13u w=1.88u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 0 {name=l25 lab=vbp}
 C {lab_pin.sym} -20 250 0 0 {name=l26 lab=vbn}
 C {lab_pin.sym} 20 280 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 250 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 250 0 0 {name=MB2 l=0.13u w=1.65u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 250 0 0 {name=MB2 l=0.13u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 220 0 0 {name=l29 lab=vddr}
 C {lab_pin.sym} 280 250 0 0 {name=l30 lab=vbp}
 C {lab_pin.sym} 320 280 0 0 {name=l31 lab=vbp}
@@ -75,35 +75,8 @@ C {lab_pin.sym} 320 250 0 0 {name=l32 lab=vddr}
 C {sg13g2_pr/cap_cmim.sym} 500 250 0 0 {name=CB model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 220 0 0 {name=l33 lab=vddr}
 C {lab_pin.sym} 500 280 0 0 {name=l34 lab=vbp}
-T {Three fingers of 0.47 um, 2.8 times the bias current, for 28.5 mW at typical} -60 300 0 0 0.15 0.15 {}
-T {Three fingers of 0.55 um, 1:14.5} 260 300 0 0 0.15 0.15 {}
+T {Four fingers of 0.47 um, 3.8 times the bias current, for 28.5 mW at typical} -60 300 0 0 0.15 0.15 {}
+T {Three fingers of the pair PMOS} 260 300 0 0 0.15 0.15 {}
 T {54 fF to vddr, so vbp follows the supply} 460 300 0 0 0.15 0.15 {}
 T {Both devices of a side take their gate from the node two segments upstream through the route,} -300 170 0 0 0.15 0.15 {}
 T {whose RC lags it by about 40 deg, so the forward wave sees gain and the backward wave almost none.} -300 185 0 0 0.15 0.15 {}
-T {SUPPLY SENSE} 800 130 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 250 0 0 {name=MS l=0.13u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 220 0 0 {name=l35 lab=sense}
-C {lab_pin.sym} 980 250 0 0 {name=l36 lab=common}
-C {lab_pin.sym} 1020 280 0 0 {name=l37 lab=vbp}
-C {lab_pin.sym} 1020 250 0 0 {name=l38 lab=vddr}
-C {sg13g2_pr/rppd.sym} 1200 250 0 0 {name=RS w=0.5u l=11u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 220 0 0 {name=l39 lab=vddr}
-C {lab_pin.sym} 1200 280 0 0 {name=l40 lab=sense}
-C {sg13g2_pr/rhigh.sym} 1400 250 0 0 {name=RF1 w=0.5u l=14.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 220 0 0 {name=l41 lab=sp}
-C {lab_pin.sym} 1400 280 0 0 {name=l42 lab=common}
-C {sg13g2_pr/rhigh.sym} 1550 250 0 0 {name=RF2 w=0.5u l=14.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1550 220 0 0 {name=l43 lab=sn}
-C {lab_pin.sym} 1550 280 0 0 {name=l44 lab=common}
-T {MS takes a current that grows with vddr minus the line} 760 300 0 0 0.15 0.15 {}
-T {common mode out of the vbp diode, so the pair's Vsg falls} 760 315 0 0 0.15 0.15 {}
-T {as vddr rises, which halves the pushing at typical. It takes} 760 330 0 0 0.15 0.15 {}
-T {least at slow and at ss, 85 C, where start-up gain is least,} 760 345 0 0 0.15 0.15 {}
-T {and more once the ring swings and the common mode falls.} 760 360 0 0 0.15 0.15 {}
-T {Wide, so its own 1/gm stays below RS.} 760 375 0 0 0.15 0.15 {}
-T {About 5.7 kOhm, sets the sense slope.} 1140 300 0 0 0.15 0.15 {}
-T {rppd for its flat TC. An rhigh here} 1140 315 0 0 0.15 0.15 {}
-T {starved the pair at fast.} 1140 330 0 0 0.15 0.15 {}
-T {About 47 kOhm each. The} 1370 300 0 0 0.15 0.15 {}
-T {differential swing cancels} 1370 315 0 0 0.15 0.15 {}
-T {and the gate filters the rest.} 1370 330 0 0 0.15 0.15 {}

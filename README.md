@@ -20,7 +20,7 @@ AC-coupled gates, so their line-side capacitance does not follow the supply.
 ```
  vdd ──┬──────────────────────────────────────────────┐
  en ───┤ rtwo_header (hv PMOS, RC soft start, decap)   │ rtwo_detect (en-gated)
-       └ rtwo_bias (constant-gm, regulated replica) ─ vbn   AC-coupled rectifier and replica
+       └ rtwo_bias (constant-gm, regulated replica) ─ vbn, vplate   AC-coupled rectifier and replica
                                                        │   on the line's common mode, vref
    ┌── seg0 ── seg1 ── seg2 ── ... ── seg7 ──┐         └──► ready
    │  P ═══════════════════════════════════ P ──┐  Moebius crossing inside seg7,
