@@ -7,5 +7,5 @@
 .ic v(xb.xtop.a0p)={cm_preset}
 
 * Run length of these benches. The settle rule needs two agreeing 1 ns windows after the ring has
-* settled, which took up to 2.3 ns at slow, 1.9 ns at typical and 1.2 ns at fast.
-.csparam tstop={vdd < 1.17 ? 4.5e-9 : (vdd > 1.23 ? 3.6e-9 : 4.3e-9)}
+* settled, which took up to 2.3 ns at slow, 1.9 ns at typical and 1.8 ns at fast.
+.csparam tstop={vdd < 1.17 ? 4.5e-9 : (vdd > 1.23 ? 4.4e-9 : 4.3e-9)}

@@ -384,6 +384,57 @@ about 1.6 ns after vddr. Doubling the local mirror and removing its 54 fF capaci
 about 2 ns sooner but left the gate lag. ready at slow is 18.7 ns with this revision (one
 start-up run), against the 17 ns of the budget.
 
+Tap buffer with less line-side capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The buffer stays one inverter a conductor with AC-coupled gates. A second stage could not help
+at 15 GHz: with these devices an inverter driving one copy of itself takes 28 ps against a
+33 ps half-period, four copies 73 ps, and its small-signal gain at 15 GHz is about 0.4 at slow
+(one-buffer decks). Every two-stage variant left the tap near one rail or needed a first stage
+as large as the old buffer. The coupling capacitors are now 96 fF (8 um square), the NMOS
+7.2 um and the PMOS 14 um, and the PMOS gate takes 0.65 of a local replica (an NMOS of 0.3 um
+on vbn into a PMOS diode) and 0.35 of the output average, so the PMOS idles at the replica's
+density and the tap stays centred. The NMOS gate costs less line capacitance per mA than the
+PMOS, so the NMOS is the larger share. The line-side capacitance fell from 32.6 to 27.3 fF at tt
+(amp bench), and at tt every tap reaches 2 and 95 % of vdd at codes 0 and 15 (tune bench). The
+first sizing at 7.2 and 16 um drew 30.24 mW, because the crowbar current follows the NMOS width
+at vbn's density. A drain bar that started 0.11 um past the last drain strip cut the drains off
+the tap pin in LVS, the contact Metal1 of the 0.22 to 0.3 um replica fingers overhung the
+active area in DRC, and the resistor blocks of Rn and Rp2 were too close in one column. A
+15-seed Monte Carlo of one buffer gave a delay sigma of about 0.13 ps against 0.08 ps for the
+old buffer, and the phase bench at tt gave a worst spacing of 1.93 degrees mean and 0.65 sigma
+over 30 samples (mean + 3 sigma 3.9 against 4).
+
+Supply power over the limit with the new buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the reworked buffers the power bench gave 30.40 mW at tt against 30. ``make power-split``
+put the amplifiers at 19.3 mW, the tap buffers at 6.4, the dummies at 3.9 and the rest at 0.8.
+The local mirror's NMOS went from 2 to 1.88 um (four fingers of 0.47 um, as the generator
+draws them), which lowers the amplifiers' current by 6 %, and the power bench then gave
+29.71 mW. ready at slow moved to 20.01 ns and the slow taps fell a few mV short of 0.9 vdd.
+
+Settling of this revision
+~~~~~~~~~~~~~~~~~~~~~~~~~
+With the reworked buffer the ring at fast crept for about 2 ns after the preset (4.7 to 5.7 MHz
+between the last two windows of a 2.6 ns tune run): the buffers' gate-bias settling current
+through Rn moves vbn, and this buffer's capacitance moves 26 to 29 fF per volt of vbn against 14
+for the old one. The tune runs are now 4.5, 4.3 and 3.6 ns at slow, typical and fast, and the
+pushing runs 6.0 ns at slow and 7.0 ns at typical and fast, where the frequency creeps longer.
+With the second revision's amplifier and preset back in, the clean-clone CI run of 8ac63c9 still
+found the fast tune and model runs 2.14 MHz apart in their last two windows at 3.6 ns (code 15
+settled near 1.8 ns), so the fast runs are now 4.4 ns.
+
+Detector trip spread against its input load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The budget asks for a trip sigma of 0.012 Vpp with at most 3 fF on each conductor. Each
+rectifier takes the line through a 40 fF cap_cmim, so its gate sees about 0.94 of the swing,
+and a gate of 3 fF is about 0.2 um2 of channel, whose threshold sigma is about 9 mV. The two
+rectifiers' offsets then give about 0.013 Vpp of trip sigma alone, before the replica and the
+comparator. A larger rectifier behind a smaller coupling capacitor loses more in the divider
+than it gains in matching. The detector is unchanged in this revision. The trip moves by about
+3 Vpp per volt of vref at tt (0.615, 0.642 and 0.675 Vpp at 0.05, 0.06 and 0.07 V, trip bench),
+and a trip of 0.65 Vpp at tt would sit within 0.1 Vpp of the steady swing at slow, code 0,
+which would delay ready past 20 ns, so vref stays at 0.05 V.
+
 Recorded attempts on open rows
 ------------------------------
 
@@ -421,3 +472,11 @@ The swing at slow, code 0 is about 0.63 Vpp, so no trip of 0.65 Vpp or more can 
 
 Code 15 on the extracted segment (segment_code15) missed in the first attempt at about 14.2 GHz
 at slow and is met in the second (14.95 GHz, see the tuning note above).
+
+Third revision, first attempt (clean-clone CI run of 8ac63c9, extracted segment): pushing 687,
+443 and 665 MHz/V at tt, slow and fast, and 1.07 against the amplifier-placed banks at tt, with
+the bank's off plates on vplate and the reworked tap buffers, whose lower loss raises the swing.
+The supply sense that gave 184 to 253 MHz/V was taken back (see the note on the amplitude).
+ready 14.6, 20.01 and 10.8 ns, the taps good at tt and fast and 0 at slow, growth at ss, 85 C
+-0.60 Np/ns. The detector is unchanged, so its three rows stand as in the second attempt.
+

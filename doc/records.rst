@@ -5,6 +5,10 @@ These runs are longer than CI allows and are made by make targets. Each table be
 output of the target's own report step, pasted unchanged, with the command that made it. A
 failed run stays in its table with its message.
 
+Every section but the last was made on the second revision, whose tap buffers, bank level and
+amplifier mirror differ from the third. Of these targets only ``make power-split`` has been run
+on the third revision so far, and the others are listed in signoff/pending until they are.
+
 Pushing split
 -------------
 
@@ -361,3 +365,38 @@ swing dips, deepest at slow (0.075 Vpp from 7 to 8), and the frequency still dri
 most at slow after the step from 15 to 0 (-114 MHz/ns). ready stays high except for 0.47 ns at
 slow after that step. The frequencies at the end are not settled values and are not compared with
 the tuning table. The run costs about 36 ns of the ring at each corner.
+
+Supply power of each part
+-------------------------
+
+``make power-split`` moves every MOS terminal on vddr in the extracted segment onto a node of its
+part (amplifier, each buffer, bank drivers), joined to vddr by a 0 V source inside the segment,
+and runs the power bench's condition at tt, code 8 (``rtwo.powersplit``). Each part's power is
+its mean current in the settled window times the mean supply at the IP's pin. Extracted segment,
+third revision, run made with ``make power-split``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power (mW)
+     - Budget (mW)
+   * - amplifiers, eight
+     - 18.78
+     - 17
+   * - tap buffers, segments 0, 2, 4 and 6
+     - 6.39
+     - 7
+   * - dummy buffers, segments 1, 3, 5 and 7
+     - 3.96
+     - 3
+   * - bank drivers
+     - 0.00
+     - (in the rest)
+   * - rest (bias, detector, header, level)
+     - 0.58
+     - 1
+   * - total at the supply pin
+     - 29.71
+     - 28.5 (specification 30)
+

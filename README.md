@@ -13,7 +13,9 @@ route whose RC lags by about 40 degrees, so a forward wave sees most of the gain
 gate takes that node directly, which makes it a diode at DC on the Moebius line and sets the
 common mode near half of vddr. The PMOS gate takes it through cap_cmim and is biased from a local
 mirror of a supply-independent constant-gm reference. The tap buffers take the line on
-AC-coupled gates, so their line-side capacitance does not follow the supply.
+AC-coupled gates, so their line-side capacitance does not follow the supply, and their PMOS
+gate is biased from a local replica. The bank's off plates sit on a level from rtwo_bias
+(vplate) that does not follow the supply either.
 
 ## Block diagram
 
@@ -46,51 +48,56 @@ AC-coupled gates, so their line-side capacitance does not follow the supply.
 ## Results
 
 Every row of signoff/rtwo.toml is judged on the whole circuit with the extracted segment in all
-eight positions of the ring, and the header, bias and detector from their schematics, from the
-`signoff run signoff/rtwo.toml` of the clean-clone `.ci/run` of commit 34ec7f8.
-segment_code15 comes from `signoff run signoff/segment.toml` in the same run. A dash is a corner
-at which the row is not run. The status is the sign-off's, and "pending" rows stand in signoff/pending with their
-reason and attempts.
+eight positions of the ring, and the header, bias and detector from their schematics. The table
+gives the `signoff run signoff/rtwo.toml` of the clean-clone `.ci/run` of commit 8ac63c9. That
+run failed: the tune and model benches at fast had not settled within their 3.6 ns runs (2.14
+MHz between the last two windows), so the rows of those two benches at fast have no figure
+there, and the planted model fault could catch nothing. The tt and slow figures of the tune and
+model rows are the project's posts (`rtwo.post tune`, `rtwo.modelbench report`) rerun on that
+run's tables, because signoff gives no figure to a bench that failed at one corner. The next commit lengthens the fast runs
+to 4.4 ns, and its own clean-clone run has not been made. Figures of the tune and model rows
+at fast are missing below for that reason. A dash is a corner at which the row is not run. The
+status is the sign-off's, and "pending" rows stand in signoff/pending with their reason and
+attempts.
 
 | Row | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|
-| tune_code0, f at code 0 (GHz), limit ≤ 13.3 | 12.67 | 12.29 | 13.12 | extracted | met |
-| tune_code15, f at code 15 (GHz), limit ≥ 14.7 | 15.27 | 14.95 | 15.60 | extracted | met |
-| tune_step78, f8 − f7 (MHz), limit 1 to 250 | 181 | 184 | 175 | extracted | met |
-| segment_code15, f at code 15 (GHz), limit ≥ 14.7 | 15.27 | 14.95 | 15.60 | extracted | met |
-| phase_spacing, worst spacing, mean + 3σ of 30 samples (deg), limit ≤ 4 | 2.19 | – | – | extracted | met |
-| pushing at code 8 (MHz/V), limit ≤ 400 | 477 | 272 | 573 | extracted | pending |
-| pushing_vs_amp, limit ≤ 0.7 (stretch 0.5) | 1.22 | – | – | extracted | pending |
-| harmonic_proxy_stretch, limit ≤ 1 | 1.02 | – | – | extracted | stretch, missed |
-| ready_time, en to ready (ns), limit ≤ 20 | 14.5 | 20.4 | 10.9 | extracted | pending |
-| ready_swing, least node swing after ready (V), limit ≥ 0.6 | 0.732 | 0.628 | 0.751 | extracted | met |
-| main_typical, good taps, limit 8 | 0 | – | – | extracted | pending |
-| main_corners, good taps, limit 8 | 0 | 0 | 0 | extracted | pending |
-| supply_power (mW), limit ≤ 30 | 28.95 | – | – | extracted | met |
+| tune_code0, f at code 0 (GHz), limit ≤ 13.3 | 12.73 | 12.34 | no figure | extracted | error at fast in that run |
+| tune_code15, f at code 15 (GHz), limit ≥ 14.7 | 15.10 | 14.80 | no figure | extracted | error at fast in that run |
+| tune_step78, f8 − f7 (MHz), limit 1 to 250 | 161 | 166 | no figure | extracted | error at fast in that run |
+| phase_spacing, worst spacing, mean + 3σ of 30 samples (deg), limit ≤ 4 | 3.92 | – | – | extracted | met |
+| pushing at code 8 (MHz/V), limit ≤ 400 | 687 | 443 | 665 | extracted | pending |
+| pushing_vs_amp, limit ≤ 0.7 (stretch 0.5) | 1.07 | – | – | extracted | pending |
+| ready_time, en to ready (ns), limit ≤ 20 | 14.57 | 20.01 | 10.84 | extracted | pending |
+| ready_swing, least node swing after ready (V), limit ≥ 0.6 | 0.779 | 0.679 | 0.796 | extracted | met |
+| main_typical, good taps, limit 8 | 8 | – | – | extracted | met |
+| main_corners, good taps, limit 8 | 8 | 0 | 8 | extracted | pending |
+| supply_power (mW), limit ≤ 30 | 29.71 | – | – | extracted | met |
 | powerdown_current (µA), limit ≤ 10 | – | – | 0.36 | extracted | met |
-| model_step, largest step of the model's table (MHz), ≤ 250 | 233 | 241 | 217 | model | met |
-| model_monotonic, smallest step of the model's table (MHz), ≥ 0 | 135 | 135 | 132 | model | met |
-| model_agreement, model against transistors at code 8 (%), ≤ 2 | 0.17 | 0.13 | 0.15 | model, extracted | met |
-| reverse_recovery, forward over backward after a backward preset (dB), ≥ 20 | 55.2 | 43.1 | 53.2 | extracted | met |
-| amp_gain_slow, forward pair conductance (mS), ≥ 2.2 | – | 4.19 | – | extracted | met |
-| amp_direction, G_b/G_f, ≤ 0.45 | 0.34 | 0.40 | 0.27 | extracted | met |
-| amp_growth_slow, forward growth at code 0 (Np/ns), ≥ 2 | – | 3.09 | – | extracted | met |
-| start_direction, backward over forward growth, ≤ 0.5 | −0.46 to −0.04 over the corners | | | extracted | met |
-| buffer_supply, buffer C against vddr (fF/V), ≤ 1.5 | 0.22 to 0.42 over the corners | | | extracted | met |
-| bias_start_soft, bias_start_ramp, bias_supply (≤ 0.4 %) | 1, 1, 0.15 to 0.29 % over the corners | | | schematic | met |
-| detect_open_vref, detect_zero_vref, detect_en_pulse | met at every corner | | | schematic | met |
+| model_step, largest step (MHz), ≤ 250 | 198 | 209 | no figure | model | error at fast in that run |
+| model_monotonic, smallest step (MHz), ≥ 0 | 122 | 125 | no figure | model | error at fast in that run |
+| model_agreement, code 8 (%), ≤ 2 | 0.18 | 0.20 | no figure | model, extracted | error at fast in that run |
+| reverse_recovery, forward over backward after a backward preset (dB), ≥ 20 | 66.9 | 56.9 | 52.7 | extracted | met |
+| amp_gain_slow, forward pair conductance (mS), ≥ 2.2 | – | 4.08 | – | extracted | met |
+| amp_direction, G_b/G_f, ≤ 0.45 | 0.33 | 0.39 | 0.26 | extracted | met |
+| amp_growth_slow, forward growth at code 0 (Np/ns), ≥ 2 | – | 2.95 | – | extracted | met |
+| amp_growth_slow_hot, the same at ss, 85 C (Np/ns), ≥ 2 | – | −0.60 | – | extracted | pending |
+| start_direction, backward over forward growth, ≤ 0.5 | −0.24 | −0.09 | −0.49 | extracted | met |
+| buffer_supply, buffer C against vddr (fF/V), ≤ 1.5 | 0.19 | 1.20 | 0.06 | extracted | met |
+| bias_start_soft, bias_start_ramp, bias_supply (≤ 0.4 %) | 1, 1, 0.17 % | 1, 1, 0.29 % | 1, 1, 0.15 % | schematic | met |
+| detect_open_vref, detect_zero_vref, detect_en_pulse | met | met | met | schematic | met |
 | detect_trip, trip (V), ≥ 0.65 | 0.615 | 0.625 | 0.634 | schematic | pending |
 | detect_trip_mismatch, 30 samples (V), ≥ 0.65 | 0.579 to 0.693 | – | – | schematic | pending |
-| detect_trip_fraction, ≤ 0.85 | 1.00 | 1.00 | 0.99 | extracted | pending |
+| detect_trip_fraction, ≤ 0.85 | 1.00 | 1.00 | 1.00 | extracted | pending |
 
-At slow the ring settles near 0.63 Vpp at code 0 in the start-up run, just above the detector's
-trip, so ready rises at 20.4 ns. On the drawn segment no tap reaches both rails into the mixer
-load: at typical they settle between 0.16 and 1.04 V. The amplifier rows are read from the amp
-bench, whose segment is the extracted one. The model rows come from the model bench, which fits
-the behavioural model of `rtwo/model.py` to eight runs of the whole circuit on the extracted
-segment at the corner being judged and compares its code 8 with the transistor run of code 8
-(doc/datasheet.rst gives the model's 16-code table). The phase row is the mean plus three sigma of the
-worst spacing over 30 samples.
+segment_code15 (signoff/segment.toml) was not reached in that run, because `.ci/run` stops at
+the first configuration that fails. The supply power of each part on the extracted segment at
+typical (`make power-split`, doc/records.rst) is 18.78 mW for the amplifiers, 6.39 for the tap
+buffers, 3.96 for the dummies and 0.58 for the rest. The amplifier rows are read from the amp
+bench, whose segment is the extracted one. The model rows come from the model bench, which
+fits the behavioural model of `rtwo/model.py` to the ring's small-signal resonances and three
+transients of the whole circuit on the extracted segment at the corner being judged, and
+compares its code 8 with the transistor run of code 8.
 
 ## Layout
 
@@ -108,15 +115,13 @@ the header, bias and detector are simulated from their schematics.
 
 ## Cost
 
-The clean-clone `.ci/run` of the commit that brought in the model bench (34ec7f8) took 2951 s and
-193 core-minutes of user time (`time .ci/run`), over the 160 core-minutes that a 2-core machine
-allows, so `ci_cpu` stands on the pending list. That run started four simulations at a time; the
-CPU per simulated nanosecond was the same as with eight, so `.ci/run` is back to signoff's
-default. The clean-clone run of 59a4060 with that default took 1875 s and 200 core-minutes, with
-the same sign-off table. A simulated nanosecond of the whole ring with
-the extracted segment costs about 23 s of one core at typical and 27 s with mismatch. The model
-bench and its planted fault take 63 core-minutes (eight runs at each corner, twice), the 30 phase
-samples 60, start-up 20, tune 17 and pushing 13.
+The clean-clone `.ci/run` of 8ac63c9 took 1776 s on 8 cores and 204 core-minutes of user time
+(`time .ci/run`) up to its failure after signoff/rtwo.toml, over the 160 core-minutes that a
+2-core machine allows, so `ci_cpu` stands on the pending list. The model bench now runs three
+transients a corner instead of eight, which saved about 41 core-minutes against the second
+revision, but a simulated nanosecond of the ring costs about 28 % more with this revision's
+tap buffers (more rejected time points on their rail-to-rail edges), and this revision needs
+longer runs to settle.
 
 ## Use
 
@@ -132,6 +137,7 @@ make demo        # frequency and taps at typical from the tune bench, about 6 mi
 make startup     # start-up from power-down at typical
 make plots       # datasheet plots from the last sign-off run and the record sweep (needs matplotlib)
 make split       # pushing split into bias, buffers and ring at the three corners (design run)
+make power-split # supply power of each part on the extracted segment at typical (design run)
 make crossings   # each block's shortest bench at the crossings of the ranges (design run)
 make sweep       # all 16 codes at the three corners against the model's table (record)
 make startup-seeds     # start-up at slow over eight noise seeds (record)
