@@ -55,7 +55,8 @@ MHz between the last two windows), so the rows of those two benches at fast have
 there, and the planted model fault could catch nothing. The tt and slow figures of the tune and
 model rows are the project's posts (`rtwo.post tune`, `rtwo.modelbench report`) rerun on that
 run's tables, because signoff gives no figure to a bench that failed at one corner. The next commit lengthens the fast runs
-to 4.4 ns, and its own clean-clone run has not been made. Figures of the tune and model rows
+to 4.4 ns, in which codes 0 and 15 at fast settle at 1.1 and 1.8 ns (one-off runs of that CI
+run's fast tune deck, one code each), and its own clean-clone run has not been made. Figures of the tune and model rows
 at fast are missing below for that reason. A dash is a corner at which the row is not run. The
 status is the sign-off's, and "pending" rows stand in signoff/pending with their reason and
 attempts.
