@@ -56,7 +56,10 @@ there, and the planted model fault could catch nothing. The tt and slow figures 
 model rows are the project's posts (`rtwo.post tune`, `rtwo.modelbench report`) rerun on that
 run's tables, because signoff gives no figure to a bench that failed at one corner. The next commit lengthens the fast runs
 to 4.4 ns, in which codes 0 and 15 at fast settle at 1.1 and 1.8 ns (one-off runs of that CI
-run's fast tune deck, one code each), and its own clean-clone run has not been made. Figures of the tune and model rows
+run's fast tune deck, one code each). On that commit `signoff sim signoff/rtwo.toml model
+--corner fast` gave a largest step of 184 MHz, a smallest of 119 MHz and 0.15 % at code 8, and
+`signoff sim signoff/segment.toml tune --corner fast` gave segment_code15 15.43 GHz (extracted
+segment). Its own clean-clone run has not been made. Figures of the tune and model rows
 at fast are missing below for that reason. A dash is a corner at which the row is not run. The
 status is the sign-off's, and "pending" rows stand in signoff/pending with their reason and
 attempts.
