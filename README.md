@@ -58,8 +58,10 @@ run's tables, because signoff gives no figure to a bench that failed at one corn
 to 4.4 ns, in which codes 0 and 15 at fast settle at 1.1 and 1.8 ns (one-off runs of that CI
 run's fast tune deck, one code each). On that commit `signoff sim signoff/rtwo.toml model
 --corner fast` gave a largest step of 184 MHz, a smallest of 119 MHz and 0.15 % at code 8, and
-`signoff sim signoff/segment.toml tune --corner fast` gave segment_code15 15.43 GHz (extracted
-segment). Its own clean-clone run has not been made. Figures of the tune and model rows
+`signoff sim signoff/segment.toml tune --corner fast` gave segment_code15 15.43 GHz, and
+`signoff sim signoff/rtwo.toml tune --corner fast` gave 13.18 GHz at code 0, 15.43 at code 15 and
+a step of 155 MHz, with all four codes settled by 1.8 ns (1.98 MHz of drift, against 2) and 8
+good taps at codes 0 and 15 (extracted segment). Its own clean-clone run has not been made. Figures of the tune and model rows
 at fast are missing below for that reason. A dash is a corner at which the row is not run. The
 status is the sign-off's, and "pending" rows stand in signoff/pending with their reason and
 attempts.
