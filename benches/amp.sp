@@ -15,13 +15,13 @@ RTWO amplifier: direction, growth from noise and tap buffer capacitance
 VSA supa 0 {vdd}
 RSA supa vddra 0.2
 XBIASA vddra vbna vplatea 0 rtwo_bias
-XSEGA pa na kpa kna bpa bna spa sna tpa tna 0 0 0 0 vddra vbna vplatea 0 rtwo_seg
+XSEGA pa na kpa kna bpa bna spa sna tpa tna 0 0 0 0 vddra vddra vbna vplatea 0 rtwo_seg
 VPA pa linea 0 ac 0.5
 VNA na linea 0 ac 0.5 180
 VUPA upa linea 0 ac 0.5 {sense*45}
 VUNA una linea 0 ac 0.5 {sense*45+180}
-XRPA upa spa 0 rtwo_route len=402
-XRNA una sna 0 rtwo_route len=402
+XRPA upa spa 0 rtwo_route len=408
+XRNA una sna 0 rtwo_route len=408
 VKPA kpa linea 0
 VKNA kna linea 0
 VBPA bpa linea 0
@@ -35,7 +35,7 @@ CLINEA linea 0 1m
 VSH suph 0 {vdd+0.02}
 RSH suph vddrh 0.2
 XBIASH vddrh vbnh vplateh 0 rtwo_bias
-XSEGH ph nh ph nh bph bnh ph nh tph tnh 0 0 0 0 vddrh vbnh vplateh 0 rtwo_seg
+XSEGH ph nh ph nh bph bnh ph nh tph tnh 0 0 0 0 vddrh vddrh vbnh vplateh 0 rtwo_seg
 VPH ph lineh 0
 VNH nh lineh 0
 VBPH bph lineh 0 ac 1
@@ -49,7 +49,7 @@ CLINEH lineh 0 1m
 VSL supl 0 {vdd-0.02}
 RSL supl vddrl 0.2
 XBIASL vddrl vbnl vplatel 0 rtwo_bias
-XSEGL pl nl pl nl bpl bnl pl nl tpl tnl 0 0 0 0 vddrl vbnl vplatel 0 rtwo_seg
+XSEGL pl nl pl nl bpl bnl pl nl tpl tnl 0 0 0 0 vddrl vddrl vbnl vplatel 0 rtwo_seg
 VPL pl linel 0
 VNL nl linel 0
 VBPL bpl linel 0 ac 1

@@ -42,7 +42,7 @@ XR3 r3 0 cap_cmim w={unit_side} l={unit_side} m=8
 * segment that signoff supplies, extracted unless --schematic.
 Vkp kp line 0 ac 0.5
 Vkn kn line 0 ac 0.5 180
-XSEG line line kp kn line line line line tp tn b0 b1 b2 b3 vddr vbn vplate 0 rtwo_seg
+XSEG line line kp kn line line line line tp tn b0 b1 b2 b3 vddr vddr vbn vplate 0 rtwo_seg
 
 .control
 set noaskquit

@@ -1,7 +1,7 @@
 rtwo_detect threshold, enable and power-down bench
 
 * THRESHOLD, LINE FREQUENCY AND COMMON MODE
-.param vref_nom=0.05 fline=14e9 cm={0.5*vdd}
+.param vref_nom=0.072 fline=14e9 cm={0.5*vdd}
 .csparam vdd_level={vdd}
 
 * SUPPLIES AND ENABLES

@@ -14,7 +14,7 @@ xroute tap vss cparasitic c=10f
 * noise adds a seeded Gaussian current of that rms value at every amplifier node.
 * driven=1 leaves out the supply and code sources, so that a deck can drive nsup and nb0 to nb3
 * with its own steps through the same 0.2 ohm, 0.5 nH and 50 ohm.
-.subckt rtwo_bench vsup=1.2 code=8 en0=1 ten=0.2n bank_at_amp=0 vth=0.05 kick=1m sense=1 noise=0 driven=0
+.subckt rtwo_bench vsup=1.2 code=8 en0=1 ten=0.2n bank_at_amp=0 vth=0.072 kick=1m sense=1 noise=0 driven=0
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}

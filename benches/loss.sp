@@ -1,7 +1,7 @@
 RTWO segment loss table at 14 GHz and code 0, per conductor, against the amplifier's gain
 .include netlist/rtwo_tl.spice
 
-.param up=1 fline=14e9 lseg=201 lstubs=120
+.param up=1 fline=14e9 lseg=204 lstubs=120
 .csparam fline_level={fline}
 .csparam lseg_level={lseg}
 .csparam lstubs_level={lstubs}
@@ -21,7 +21,7 @@ RTWO segment loss table at 14 GHz and code 0, per conductor, against the amplifi
 VS sup 0 {vdd}
 RS sup vddr 0.2
 XBIAS vddr vbn vplate 0 rtwo_bias
-XSEG pa na kpa kna bpa bna spa sna tpa tna 0 0 0 0 vddr vbn vplate 0 rtwo_seg
+XSEG pa na kpa kna bpa bna spa sna tpa tna 0 0 0 0 vddr vddr vbn vplate 0 rtwo_seg
 VPA pa line 0 ac 0.5
 VNA na line 0 ac 0.5 180
 VKPA kpa line 0 ac 0.5
@@ -37,10 +37,11 @@ XMNA tna 0 rtwo_mixer
 CLINE line 0 1m
 
 * SEGMENT WITH DUMMY BUFFERS
+* As the ring's odd segments: the buffers unpowered, their outputs open.
 VSD supd 0 {vdd}
 RSD supd vddrd 0.2
 XBIASD vddrd vbnd vplated 0 rtwo_bias
-XSEGD pd nd kpd knd bpd bnd spd snd tpd tnd 0 0 0 0 vddrd vbnd vplated 0 rtwo_seg
+XSEGD pd nd kpd knd bpd bnd spd snd 0 0 0 0 0 0 vddrd 0 vbnd vplated 0 rtwo_seg
 VPD pd lined 0 ac 0.5
 VND nd lined 0 ac 0.5 180
 VKPD kpd lined 0 ac 0.5
@@ -74,8 +75,12 @@ CLINEL linel 0 1m
 * Copies of the leaves' bias resistors, for their resistance at the corner.
 VRB rb 0 dc 0.1
 XRB rb 0 0 rhigh w=0.5u l=8u m=1 b=0
-VRBUF rbuf 0 dc 0.1
-XRBUF rbuf 0 0 rhigh w=0.5u l=2u m=1 b=0
+VRBUFN rbufn 0 dc 0.1
+XRBUFN rbufn 0 0 rhigh w=0.5u l=3.5u m=1 b=0
+VRBUFP1 rbufp1 0 dc 0.1
+XRBUFP1 rbufp1 0 0 rhigh w=0.5u l=5u m=1 b=0
+VRBUFP2 rbufp2 0 dc 0.1
+XRBUFP2 rbufp2 0 0 rhigh w=0.5u l=9.5u m=1 b=0
 VRAMP ramp 0 dc 0.1
 XRAMP ramp 0 0 rhigh w=0.5u l=1.0u m=1 b=0
 
@@ -94,10 +99,14 @@ set noaskquit
 let omega = 2*pi*fline_level
 op
 let r_bank = 0.1 / -i(vrb)
-let r_buf = 0.1 / -i(vrbuf)
+let r_bufn = 0.1 / -i(vrbufn)
+let r_bufp1 = 0.1 / -i(vrbufp1)
+let r_bufp2 = 0.1 / -i(vrbufp2)
 let r_amp = 0.1 / -i(vramp)
 set r_bank = "$&r_bank"
-set r_buf = "$&r_buf"
+set r_bufn = "$&r_bufn"
+set r_bufp1 = "$&r_bufp1"
+set r_bufp2 = "$&r_bufp2"
 set r_amp = "$&r_amp"
 let vcm_v = v(line)
 echo "vcm_v = $&vcm_v"
@@ -128,8 +137,10 @@ foreach bit 0 1 2 3
 end
 let bank_res_ms = 1e3 * bank_res_ms / (vl * vl)
 let drop_n = abs(v(xlbufp.gn) - v(vbnl))
-let drop_p = abs(v(tpl) - v(xlbufp.gp))
-let buf_res_ms = 1e3 * (drop_n * drop_n + drop_p * drop_p) / $r_buf / (vl * vl)
+let drop_p1 = abs(v(xlbufp.gp) - v(xlbufp.vbp))
+let drop_p2 = abs(v(tpl) - v(xlbufp.gp))
+let buf_res_ms = drop_n * drop_n / $r_bufn + drop_p1 * drop_p1 / $r_bufp1 + drop_p2 * drop_p2 / $r_bufp2
+let buf_res_ms = 1e3 * buf_res_ms / (vl * vl)
 let drop = abs(v(xlamp.vbp) - v(xlamp.gate_p))
 let amp_res_ms = 1e3 * drop * drop / $r_amp / (vl * vl)
 

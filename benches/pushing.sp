@@ -12,9 +12,9 @@ xb rtwo_bench vsup={vdd+step} code=8 bank_at_amp={place}
 
 * The comparison with amplifier-placed banks is a row at the typical corner only, so those two
 * runs are made only there. Both runs of a pair are read in one window once each has settled to
-* 0.4 MHz per ns, which took 3.6 ns at slow in a run of this revision and more than 3.6 ns at
-* typical and fast, where the frequency creeps longer after the preset.
-.csparam tpush={vdd < 1.17 ? 6.0e-9 : 7.0e-9}
+* 0.4 MHz per ns, which took 3.5, 3.9 and 1.2 ns at slow, typical and fast in runs of this
+* revision.
+.csparam tpush={vdd < 1.17 ? 6.0e-9 : (vdd > 1.23 ? 5.0e-9 : 6.5e-9)}
 
 .control
 set wr_singlescale

@@ -1,6 +1,6 @@
 rtwo_detect trip level under mismatch
 
-.param vref_nom=0.05 fline=14e9 cm={0.5*vdd}
+.param vref_nom=0.072 fline=14e9 cm={0.5*vdd}
 .csparam vdd_level={vdd}
 
 Vdd vdd_src 0 {vdd}

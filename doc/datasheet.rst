@@ -17,8 +17,9 @@ with an RC soft start powers the ring and the buffers down. A constant-gm refere
 amplifiers' AC-coupled PMOS gates and the tap buffers. A rectifier and comparator on the line's
 common mode raises ready once the swing has crossed a trip level set by vref. Buffers on both
 conductors of segments 0, 2, 4 and 6 give the eight taps. The other four segments carry the same
-buffers with unloaded outputs, and every tap spacing spans one loaded and one unloaded segment,
-so the spacings stay equal.
+buffers unpowered, with their supply pin and outputs on vss, so that only the buffers' input
+networks load the line there. Every tap spacing spans one tap and one dummy segment, so the
+spacings stay equal.
 
 The segment cell rtwo_seg (amplifier, bank, two buffers and local decap) is drawn in Magic and
 extracted. The line, stub and route sections are lumped RLCG models outside the drawn core.
@@ -39,6 +40,7 @@ Block diagram
             rtwo_seg = rtwo_amp + rtwo_bank + 2 x rtwo_buf + decap (drawn)
             amp of seg k driven from seg k-2 over a Metal5 route
      code[3:0] ──► every bank     taps: buffers of seg0, 2, 4, 6 (P and N) ──► tap0..tap7
+                                  dummies: buffers of seg1, 3, 5, 7, unpowered
 
 Pins
 ----
@@ -61,7 +63,7 @@ Pins
      - tuning code; code 0 is the lowest frequency and a set bit takes its capacitors off the line
    * - vref
      - in
-     - detector threshold from the bench, 0.05 V; open or 0 V keeps ready low
+     - detector threshold from the bench, 0.072 V; open or 0 V keeps ready low
    * - ready
      - out
      - rises once the swing has crossed the trip level after en rises, holds through short
@@ -89,21 +91,20 @@ Operating conditions
    * - Tap load
      - one sg13_lv_nmos gate (W 6 um, L 0.13 um, 3 fingers) and 10 fF of route per tap
    * - vref
-     - 0.05 V through 50 ohm
+     - 0.072 V through 50 ohm
    * - en and code
      - through 50 ohm with 50 ps edges; the code is meant to be set before en rises (see below)
 
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit 34ec7f8 (``signoff run
-signoff/rtwo.toml``), unless its source says otherwise. That run is of the second revision. The
-third revision (reworked tap buffers, the bank's off plates on a level from rtwo_bias, the
-amplifier's mirror trimmed for power) has not been restated here yet, and its sign-off figures
-are in README.md. "Extracted" means the whole circuit with
-the extracted segment in all eight positions of the ring and the header, bias and detector from
-their schematics. "Model" means the behavioural model of ``rtwo/model.py``, fitted by the model
-bench at the same corner on the extracted segment. A dash is a corner at which the row is not run.
+Every figure below comes from ``signoff run signoff/rtwo.toml`` on the working tree of the third
+revision before its commit, unless its source says otherwise. The worst tap spacing comes from
+``signoff sim signoff/rtwo.toml phase --corner tt --samples 30`` with the phase deck of that
+commit. "Extracted" means the whole circuit with the extracted segment in all eight positions of
+the ring and the header, bias and detector from their schematics. "Model" means the behavioural
+model of ``rtwo/model.py``, fitted by the model bench at the same corner on the extracted
+segment. A dash is a corner at which the row is not run.
 
 .. list-table::
    :header-rows: 1
@@ -116,61 +117,61 @@ bench at the same corner on the extracted segment. A dash is a corner at which t
      - Source
      - Status
    * - Frequency at code 0 (at most 13.3 GHz)
-     - 12.67
-     - 12.29
-     - 13.12
+     - 12.75
+     - 12.33
+     - 13.21
      - extracted
      - met
    * - Frequency at code 15 (at least 14.7 GHz)
-     - 15.27
-     - 14.95
-     - 15.60
+     - 15.15
+     - 14.80
+     - 15.48
      - extracted
      - met
    * - Step from code 7 to code 8 (1 to 250 MHz)
-     - 181
-     - 184
-     - 175
+     - 164
+     - 168
+     - 157
      - extracted
      - met
    * - Worst tap spacing error, 3 sigma of 30 mismatch samples (at most 4 degrees)
-     - 2.19
+     - 3.98
      - –
      - –
      - extracted
      - met
    * - Pushing at code 8 (at most 400 MHz/V)
-     - 477
-     - 272
-     - 573
+     - 845
+     - 857
+     - 699
      - extracted
      - missed
    * - Pushing over that of amplifier-placed banks (at most 0.7)
-     - 1.22
+     - 1.10
      - –
      - –
      - extracted
      - missed
    * - en to ready from power-down (at most 20 ns)
-     - 14.5
-     - 20.4
-     - 10.9
+     - 11.9
+     - 16.4
+     - 9.3
      - extracted
-     - missed at slow
+     - met
    * - Least swing at any ring node after ready (at least 0.6 Vpp)
-     - 0.732
-     - 0.628
-     - 0.751
+     - 0.870
+     - 0.804
+     - 0.889
      - extracted
      - met
    * - Taps toggling rail to rail at 45 +/- 22.5 degrees (8)
-     - 0
-     - 0
-     - 0
+     - 8
+     - 8
+     - 8
      - extracted
-     - missed
+     - met
    * - Supply power at code 8 (at most 30 mW)
-     - 28.95
+     - 28.37
      - –
      - –
      - extracted
@@ -182,52 +183,67 @@ bench at the same corner on the extracted segment. A dash is a corner at which t
      - extracted
      - met
    * - Largest step of the 16-code table (at most 250 MHz)
-     - 233
-     - 241
-     - 217
+     - 195
+     - 204
+     - 182
      - model
      - met
    * - Smallest step of the 16-code table (above 0)
-     - 135
-     - 135
-     - 132
+     - 121
+     - 123
+     - 118
      - model
      - met
    * - Model against transistors at code 8 (at most 2 %)
-     - 0.17
-     - 0.13
-     - 0.15
+     - 0.48
+     - 0.47
+     - 0.36
      - model and extracted
      - met
    * - Forward over backward wave after a backward preset (at least 20 dB)
-     - 55.2
-     - 43.1
-     - 53.2
+     - 53.7
+     - 49.5
+     - 53.9
      - extracted
      - met
    * - Detector trip, single-ended swing (at least 0.65 Vpp)
-     - 0.615
-     - 0.625
-     - 0.634
+     - 0.682
+     - 0.662
+     - 0.735
      - schematic
+     - met
+   * - Detector trip over 30 mismatch samples (at least 0.65 Vpp)
+     - 0.622 to 0.776
+     - –
+     - –
+     - schematic
+     - missed
+   * - Swing when ready rises over the steady swing (at most 0.85)
+     - 1.00
+     - 1.00
+     - 1.00
+     - extracted
      - missed
 
 The rows that are missed stand on the project's pending list with their attempts
-(``signoff/pending``, ``doc/design_notes.rst``). At slow, code 0, the ring settles near 0.63 Vpp,
-just above the detector's trip of about 0.62 Vpp, so ready rises late. On the drawn segment the
-taps settle between 0.16 and 1.04 V at typical into the mixer load, short of the 10 % rail
-margin that a good tap needs.
+(``signoff/pending``, ``doc/design_notes.rst``). The line swings 0.82 to 0.95 Vpp at codes 0 and
+15 at every corner, with the peaks within 0.10 to 0.21 V of the rails, so the swing follows the
+supply and sets the pushing. The detector raises ready 4 to 5 ns after the swing has crossed
+its trip, by which time the swing has settled. At ss and 85 C, outside the judged corners, the
+ring grows at 1.67 Np/ns but settles at only 0.47 Vpp at code 0, below the trip, so ready does
+not rise there (one start-up run).
 
-The model's pushing coefficient k_push, from code 8 at vdd +/- 20 mV, is 0.034, 0.021 and 0.039
-per volt at tt, slow and fast (471, 280 and 559 MHz/V at code 8). Its tap offsets from the
-nominal k x 45 degrees are at most 0.3 degrees at every corner, without mismatch.
+The model's pushing coefficient k_push, from code 8 at vdd +/- 20 mV, is 0.060, 0.064 and 0.048
+per volt at tt, slow and fast (837, 867 and 692 MHz/V at code 8). Its tap offsets from the
+nominal k x 45 degrees are at most 0.36 degrees at every corner, without mismatch.
 
 Tuning table
 ------------
 
 Frequency in GHz of every code at the corner's supply, from the model fitted by the model bench
-on the extracted segment (codes 15, 14, 13, 11 and 7 and code 8 at vdd +/- 20 mV). Code 8 is
-compared with a transistor run of code 8 at each corner (13.879, 13.524 and 14.285 GHz).
+on the extracted segment (the ring's small-signal resonances at codes 15, 14, 13, 11 and 7,
+and transient runs of code 15 and of code 8 at vdd and vdd + 20 mV). Code 8 is compared with a
+transistor run of code 8 at each corner (13.873, 13.478 and 14.289 GHz).
 
 .. list-table::
    :header-rows: 1
@@ -238,75 +254,76 @@ compared with a transistor run of code 8 at each corner (13.879, 13.524 and 14.2
      - slow
      - fast
    * - 0
-     - 12.652
-     - 12.283
-     - 13.099
+     - 12.858
+     - 12.435
+     - 13.304
    * - 1
-     - 12.790
-     - 12.422
-     - 13.232
+     - 12.982
+     - 12.560
+     - 13.423
    * - 2
-     - 12.925
-     - 12.557
-     - 13.364
+     - 13.103
+     - 12.683
+     - 13.541
    * - 3
-     - 13.072
-     - 12.706
-     - 13.506
+     - 13.234
+     - 12.817
+     - 13.666
    * - 4
-     - 13.217
-     - 12.853
-     - 13.648
+     - 13.368
+     - 12.953
+     - 13.796
    * - 5
-     - 13.374
-     - 13.013
-     - 13.799
+     - 13.506
+     - 13.095
+     - 13.929
    * - 6
-     - 13.529
-     - 13.168
-     - 13.949
+     - 13.643
+     - 13.235
+     - 14.060
    * - 7
-     - 13.698
-     - 13.340
-     - 14.110
+     - 13.791
+     - 13.387
+     - 14.201
    * - 8
-     - 13.855
-     - 13.505
-     - 14.263
+     - 13.939
+     - 13.542
+     - 14.340
    * - 9
-     - 14.037
-     - 13.691
-     - 14.436
+     - 14.096
+     - 13.704
+     - 14.490
    * - 10
-     - 14.216
-     - 13.872
-     - 14.607
+     - 14.252
+     - 13.864
+     - 14.638
    * - 11
-     - 14.413
-     - 14.074
-     - 14.792
+     - 14.420
+     - 14.039
+     - 14.797
    * - 12
-     - 14.607
-     - 14.274
-     - 14.980
+     - 14.594
+     - 14.219
+     - 14.962
    * - 13
-     - 14.821
-     - 14.494
-     - 15.181
+     - 14.775
+     - 14.408
+     - 15.132
    * - 14
-     - 15.032
-     - 14.710
-     - 15.380
+     - 14.955
+     - 14.594
+     - 15.301
    * - 15
-     - 15.265
-     - 14.951
-     - 15.597
+     - 15.150
+     - 14.799
+     - 15.483
 
-The fitted bank capacitance per conductor and segment at typical is 213.8 fF fixed, and 6.69,
-13.0, 26.0 and 51.7 fF for bits 0 to 3, with the line model's 78.4 pH of differential inductance
-per segment. A transistor run of every code at the three corners (``make sweep``, extracted
-segment, doc/records.rst) lies within 24 MHz of this table, the model reading low by at most
-0.17 % at codes 0 and 8, where the most bits are cleared.
+The fitted bank capacitance per conductor and segment at typical is 213.9 fF fixed, and 5.62,
+10.99, 22.19 and 44.24 fF for bits 0 to 3, with the line model's 79.6 pH of differential
+inductance per segment of 204 um. At code 0 the table reads 113, 110 and 96 MHz above the tune
+bench's transistor runs at tt, slow and fast (12.745, 12.325 and 13.208 GHz), so at fast it
+reaches 13.30 GHz while the transistors stay at 13.21. The transistor sweep of every code
+(``make sweep``) was made on the second revision and has not been made on this one.
 
 Special cases
 -------------
@@ -316,10 +333,10 @@ Power-down
   is 0.36 uA at fast and hot (leak bench).
 
 Ready
-  ready is gated by en. It rises once the swing at segment 0 has crossed the trip level, about
-  0.62 Vpp with vref at 0.05 V, and a 3 ns en-low pulse clears it while the swing is large
-  (detect bench). The trip lies close to the steady swing at slow, code 0, so ready rises there
-  only at about 20 ns.
+  ready is gated by en. It rises once the swing at segment 0 has crossed the trip level, 0.68,
+  0.66 and 0.74 Vpp at tt, slow and fast with vref at 0.072 V, and a 3 ns en-low pulse clears
+  it while the swing is large (detect bench). It rises 4 to 5 ns after the swing has crossed
+  the trip.
 
 vref open or at 0 V
   With vref open, ready stays below 3.6 mV while the swing is ramped to 1.2 Vpp. With vref at
@@ -332,7 +349,8 @@ A code change while running
   through their own bias resistors. The wave stays forward throughout (over 51 dB at the end of
   every step), but the swing dips and the frequency settles slowly. The table gives the least
   swing at segment 0 after each step and the frequency drift over the last nanosecond of the
-  8 ns that each code is held (``make code-change``, extracted segment, doc/records.rst).
+  8 ns that each code is held (``make code-change``, extracted segment, doc/records.rst). That
+  record was made on the second revision and has not been made on this one.
 
   .. list-table::
      :header-rows: 1
@@ -367,20 +385,22 @@ Plots
 
 .. image:: tuning.png
 
-Frequency against code at the three corners from the transistor sweep, with the model's table.
+Frequency against code at the three corners from the transistor sweep, with the model's table,
+both of the second revision (``make sweep``), which has not been made on this one.
 
 .. image:: startup_slow.png
 
-Start-up from power-down at slow, code 0 (sign-off run, extracted segment).
+Start-up from power-down at slow, code 0 (the sign-off run of the Results table, extracted
+segment, in its 21.5 ns run).
 
 .. image:: taps.png
 
-The eight taps at typical, code 8 (sign-off run, extracted segment).
+The eight taps at typical, code 8 (the sign-off run of the Results table, extracted segment).
 
 .. image:: pushing.png
 
-Pushing and theta2 at typical for banks on their stubs and at the amplifiers (sign-off run,
-extracted segment).
+Pushing and theta2 at typical for banks on their stubs and at the amplifiers (the sign-off run
+of the Results table, extracted segment).
 
 .. image:: rtwo_seg.png
 

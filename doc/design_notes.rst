@@ -346,7 +346,11 @@ against 1.45 mS). With ``pre_layout=0`` deleted from the extracted netlist the r
 at 1.51 nepers per ns, and its small-signal frequency falls from 12.96 to 12.06 GHz at code 0
 and from 15.65 to 14.11 GHz at code 15 at tt (one-off amp bench runs). The rows are judged on
 the netlist that the sign-off extracts, so its tuning and growth margins are optimistic by
-about that much. This stands on the pending list as a tool row.
+about that much. This stands on the pending list as a tool row. With the unpowered dummies and
+the 2.52 um mirror the same check reads 4.11 against 6.54 nepers per ns, 12.20 against 13.12 GHz
+at code 0 and 14.09 against 15.58 GHz at code 15 (one-off amp bench runs), so with the kit's
+full gate charge the small-signal frequency at code 15 already lies below the 14.7 GHz of the
+row at tt.
 
 Amplitude through the PMOS in triode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -391,13 +395,13 @@ at 15 GHz: with these devices an inverter driving one copy of itself takes 28 ps
 33 ps half-period, four copies 73 ps, and its small-signal gain at 15 GHz is about 0.4 at slow
 (one-buffer decks). Every two-stage variant left the tap near one rail or needed a first stage
 as large as the old buffer. The coupling capacitors are now 96 fF (8 um square), the NMOS
-7.2 um and the PMOS 14 um, and the PMOS gate takes 0.65 of a local replica (an NMOS of 0.3 um
+7.2 um and the PMOS 16 um, and the PMOS gate takes 0.65 of a local replica (an NMOS of 0.3 um
 on vbn into a PMOS diode) and 0.35 of the output average, so the PMOS idles at the replica's
 density and the tap stays centred. The NMOS gate costs less line capacitance per mA than the
 PMOS, so the NMOS is the larger share. The line-side capacitance fell from 32.6 to 27.3 fF at tt
 (amp bench), and at tt every tap reaches 2 and 95 % of vdd at codes 0 and 15 (tune bench). The
-first sizing at 7.2 and 16 um drew 30.24 mW, because the crowbar current follows the NMOS width
-at vbn's density. A drain bar that started 0.11 um past the last drain strip cut the drains off
+buffers drew 30.24 mW with the amplifier of that step, because the crowbar current follows the
+NMOS width at vbn's density. A drain bar that started 0.11 um past the last drain strip cut the drains off
 the tap pin in LVS, the contact Metal1 of the 0.22 to 0.3 um replica fingers overhung the
 active area in DRC, and the resistor blocks of Rn and Rp2 were too close in one column. A
 15-seed Monte Carlo of one buffer gave a delay sigma of about 0.13 ps against 0.08 ps for the
@@ -421,7 +425,10 @@ for the old one. The tune runs are now 4.5, 4.3 and 3.6 ns at slow, typical and 
 pushing runs 6.0 ns at slow and 7.0 ns at typical and fast, where the frequency creeps longer.
 With the second revision's amplifier and preset back in, the clean-clone CI run of 8ac63c9 still
 found the fast tune and model runs 2.14 MHz apart in their last two windows at 3.6 ns (code 15
-settled near 1.8 ns), so the fast runs are now 4.4 ns.
+settled near 1.8 ns), so the fast runs became 4.4 ns. With the unpowered dummies of the note
+below, the ring at typical and fast settles within 1.0 ns and at slow within 2.4 ns of the
+preset, so those runs are now 3.5 and 4.6 ns, and the preset follows the common mode of that
+ring, 0.564 V from 1.2 V up and 0.2 V per volt below (tune runs at the three corners).
 
 Detector trip spread against its input load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -431,9 +438,148 @@ and a gate of 3 fF is about 0.2 um2 of channel, whose threshold sigma is about 9
 rectifiers' offsets then give about 0.013 Vpp of trip sigma alone, before the replica and the
 comparator. A larger rectifier behind a smaller coupling capacitor loses more in the divider
 than it gains in matching. The detector is unchanged in this revision. The trip moves by about
-3 Vpp per volt of vref at tt (0.615, 0.642 and 0.675 Vpp at 0.05, 0.06 and 0.07 V, trip bench),
-and a trip of 0.65 Vpp at tt would sit within 0.1 Vpp of the steady swing at slow, code 0,
-which would delay ready past 20 ns, so vref stays at 0.05 V.
+3 Vpp per volt of vref at tt (0.615, 0.642 and 0.675 Vpp at 0.05, 0.06 and 0.07 V, trip bench).
+With the ring of 0.80 Vpp at slow, code 0 (next note) vref is now 0.072 V, which trips at 0.682,
+0.662 and 0.735 Vpp at tt, slow and fast (detect bench), and ready at slow still rises at
+16.4 ns (start-up bench). Over 30 mismatch samples at tt the trip then runs from 0.62 to
+0.78 Vpp with a sigma of 0.037 Vpp, so six samples stay below 0.65 Vpp.
+
+Detector slower than the ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A step of the line swing from 0 to 0.69 Vpp at slow, 4 ns after en, raises ready 5.9 ns later,
+and 4.9 ns later for 0.85 Vpp (trip decks of the detector alone, vref 0.05 V). The hold and
+replica nodes creep by about 0.02 V/ns for about 10 ns after en, so the comparator's overdrive
+grows slowly and its first stage follows it. A comparator tail of four times the width cut the
+delay to 4.2 ns but lowered the trip by 0.09 Vpp, a shorter bias resistor (32 um) cut it to
+5.2 ns, and smaller hold and replica capacitors (4 um square) to 5.6 ns (same decks, not
+product netlists). The ring grows from noise to its full swing in about 2 ns, so ready rises
+after the swing has settled and detect_trip_fraction reads about 1.0 at every corner. The
+row needs a peak detector that settles within about 1 ns, which this detector is not.
+
+Dummy buffers unpowered
+~~~~~~~~~~~~~~~~~~~~~~~
+The dummies of the odd segments were tap buffers with open outputs. They drew 3.96 mW at tt
+(``make power-split``), and with no load their inverters loaded the line harder than a tap
+does. Driven with 0.8 Vpp at 14 GHz at tt, one buffer presented 36 fF against 29 fF for a tap
+with its mixer load (one-buffer decks), and in the loss bench at slow 1.91 mS a conductor
+against 1.08 mS. The buffers now have their own supply pin, vbuf, drawn as a Metal3 strap over
+the buffer block on each side and joined on Metal2 below it. The tap segments take vbuf from
+vddr. The dummies have vbuf and both outputs on vss, so only the coupling capacitors and the
+unpowered gates load the line (21 fF and 0.3 mS at tt in the one-buffer deck, 0.10 mS at slow
+in the loss bench), and no node of the dummy floats. With the outputs open, code 15 at slow
+still drifted by 2.35 MHz between the last two windows of a 4.5 ns tune run, and by 1.88 MHz
+with them on vss (a 2.26 um mirror in both runs).
+
+The supply power fell from 29.71 to 25.79 mW at tt, and the local mirror's NMOS went from 1.88
+to 2.52 um (four fingers of 0.63 um), which raised the amplifiers' current by about 11 % and
+gave 28.37 mW (power bench). The lighter dummies raised the frequency by about 0.7 %, so the
+segment is 204 um long and the routes 408 um, which keeps code 0 at fast at 13.21 GHz and
+code 15 at slow at 14.80 GHz. The swing at codes 0 and 15 is now 0.88 and 0.94 Vpp at tt,
+0.82 and 0.90 at slow and 0.90 and 0.95 at fast (tune runs), the taps are good at every
+corner, ready at slow rises at 16.4 ns, and forward growth at code 0 is 5.64 Np/ns at slow and
+1.67 at ss, 85 C (amp bench). Pushing rose with the swing, to 844, 857 and 699 MHz/V at tt,
+slow and fast (pushing bench), because the peaks now come within 0.10 to 0.21 V of the rails
+and the swing follows the supply by 1.0 to 1.6 V/V. With the mirror at 2.0 and 2.26 um the
+slow corner read 775 and 819 MHz/V (the last window of each run, one run unsettled), so the
+lighter dummies carry most of that rise and the amplifiers' current little of it.
+
+Loss of a segment at code 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Loss per conductor at 14 GHz and code 0, in mS, from the loss bench on the extracted segment,
+against the amplifier's gain at the same point. The buffer share of the sum is the mean of a
+tap and a dummy segment. The bias resistors' loss sits inside the buffer and route figures, and
+the amplifier's own output inside its gain, so those three rows are not added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - slow
+     - ss, 85 C
+     - tt
+   * - line, one segment
+     - 0.148
+     - 0.197
+     - 0.158
+   * - stubs
+     - 0.087
+     - 0.116
+     - 0.093
+   * - bank
+     - 0.850
+     - 1.009
+     - 0.672
+   * - tap buffer
+     - 1.077
+     - 0.832
+     - 1.073
+   * - dummy buffer
+     - 0.099
+     - 0.127
+     - 0.133
+   * - route into the amplifier's upstream input
+     - 2.414
+     - 2.778
+     - 2.630
+   * - sum
+     - 4.087
+     - 4.580
+     - 4.155
+   * - buffer bias resistors (in the tap buffer)
+     - 0.163
+     - 0.157
+     - 0.210
+   * - amplifier bias resistor (in the route)
+     - 0.105
+     - 0.119
+     - 0.128
+   * - amplifier output (in its gain)
+     - 1.409
+     - 1.241
+     - 1.547
+   * - amplifier gain
+     - 9.302
+     - 7.334
+     - 9.916
+   * - gain over loss
+     - 2.28
+     - 1.60
+     - 2.39
+
+The route's input is the largest loss: its RC is the lag that steers the wave, and the gates at
+its end are those of the whole amplifier. The buffer bias resistors' figure was read with copies
+of the second revision's resistors before this table and came out at 0.52 mS at slow.
+
+Growth at ss, 85 C
+~~~~~~~~~~~~~~~~~~
+The amplifiers' current follows the constant-gm reference, whose rsil resistor rises by 3100
+ppm/K, so at ss, 85 C the pair current is about 23 % below that at slow (-20 C) while the loss
+rises by about 12 %. A core resistor of rsil and rhigh in series (rhigh at -2300 ppm/K), with
+43 % or 20 % of the resistance in rsil, gave -0.33 and -0.22 Np/ns there against -0.60, but
+1.42 and 0.95 Np/ns at slow, where amp_growth_slow needs 2, and lowered the current at tt by 9
+and 11 % (amp bench, second revision's dummies). The corners pull the resistor's coefficient
+both ways, so the reference keeps rsil. With the unpowered dummies and the 2.52 um mirror the
+growth at ss, 85 C is 1.67 Np/ns. It rose by about 2.1 Np/ns per um of the mirror's NMOS (1.13
+at 2.26 um), and the power by about 3.4 mW per um, so 2 Np/ns would take about 2.68 um and
+about 28.9 mW at tt, over the 28.5 mW of the power budget and within the specification's 30.
+A start-up run at ss, 85 C (``signoff sim signoff/rtwo.toml startup --corner slow --at
+temp=85``) grew from about 14 ns and settled at only 0.47 Vpp at code 0, with the taps swinging
+0.62 V, so ready never rose in its 21.5 ns and neither the swing nor the ready budget holds
+there.
+
+Run lengths and the phase windows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The phase bench's 30 samples took about 95 of the 215 core-minutes of a whole ``signoff run
+signoff/rtwo.toml`` on this machine. Its errors come from mismatch, which does not drift, so its
+post reads two half-nanosecond windows that agree within 1 MHz (the same drift rate as the tune
+rule's 2 MHz over 1 ns). The bench now makes one run of 2.8 ns from the preset of
+``benches/preset.spice`` instead of a 0.8 ns run that found each sample's common mode and a
+3.7 ns run from it. Over 30 samples at tt the runs settled within 0.3 to 1.2 ns and gave 3.98
+degrees at 3 sigma, against 3.92 with the common-mode run (phase bench, 3.0 ns runs, the
+settled windows do not depend on the run's length), and the bench took 62 core-minutes. The
+margin to the 4 degree limit is thin. The pushing runs at typical and fast settle within 3.9 and
+1.2 ns and are 6.5 and 5.0 ns long instead of 7.0, and the start-up runs end about 2 ns after
+the corner's ready time.
 
 Recorded attempts on open rows
 ------------------------------
@@ -455,7 +601,8 @@ Pushing against amplifier-placed banks (limit 0.7 at typical): 0.87 in the first
 the second attempt and 1.22 in the third (same runs). theta2 is 152 degrees on the stubs and
 153 at the amplifiers in the third, so the stubs' effect does not show at this swing.
 
-Start-up at slow (ready_time, main_corners): the first cut grew from about 13 ns to 0.62 Vpp and
+Start-up at slow (ready_time and main_corners, both met in the third revision's second attempt
+below): the first cut grew from about 13 ns to 0.62 Vpp and
 never tripped the detector. In the second attempt the ring at slow settled at about 0.59 Vpp at
 code 0 and the detector tripped at about 0.64 Vpp, so ready did not rise. In the third attempt
 (this revision, extracted) the shorter segment, the halved soft-start resistor and the detector's
@@ -479,4 +626,13 @@ the bank's off plates on vplate and the reworked tap buffers, whose lower loss r
 The supply sense that gave 184 to 253 MHz/V was taken back (see the note on the amplitude).
 ready 14.6, 20.01 and 10.8 ns, the taps good at tt and fast and 0 at slow, growth at ss, 85 C
 -0.60 Np/ns. The detector is unchanged, so its three rows stand as in the second attempt.
+
+Third revision, second attempt (``signoff run signoff/rtwo.toml`` on the working tree of this
+commit, extracted segment): the dummies unpowered, the mirror at 2.52 um, the segment 204 um,
+vref 0.072 V. ready 11.9, 16.4 and 9.3 ns, 8 good taps at every corner, detect_trip 0.682,
+0.662 and 0.735 Vpp, 28.37 mW, all met. Pushing 845, 857 and 699 MHz/V and 1.10 against the
+amplifier-placed banks, higher than in the first attempt because the swing now reaches within
+0.1 to 0.2 V of the rails. Growth at ss, 85 C 1.67 Np/ns (third attempt of that row, see the
+note on growth). The trip over 30 samples runs from 0.622 to 0.776 Vpp and the trip fraction is
+1.00 at every corner (third attempts of those rows).
 

@@ -260,40 +260,50 @@ Findings of the review of the drawn second revision
        prints the swing at both supplies, both peaks' drops and the common mode. A supply sense
        on the amplifier's local bias lowered pushing to 184 to 253 MHz/V but lost the
        oscillation in 4 of 30 mismatch samples, so it was taken back (doc/design_notes.rst).
-       Pushing stays over the limit.
+       With the unpowered dummies the swing reaches within 0.1 to 0.2 V of the rails and
+       pushing rose to 699 to 857 MHz/V. Pushing stays over the limit.
      - ``pushing`` at every corner, ``pushing.swing_stub_v_per_v``
    * - Main function lost on the drawn segment
      - No tap reached both rails at tt (0.16 to 1.04 V) after the buffer NMOS was cut for power.
      - blocker
      - Tap buffer on 96 fF coupling capacitors with a larger NMOS and a replica-biased PMOS, 27 fF
-       of line-side capacitance instead of 32.6. The tune bench prints the worst tap of each rail
-       at codes 0 and 15, and the power of each part is read on the extracted segment with
-       ``make power-split``.
+       of line-side capacitance instead of 32.6. The dummies keep only the buffers' input
+       networks: their own supply pin (vbuf) and outputs sit on vss, so they draw no power and
+       load the line with 0.1 mS a conductor instead of 1.9 mS at slow. The tune bench prints the
+       worst tap of each rail at codes 0 and 15, and the power of each part is read on the
+       extracted segment with ``make power-split``.
      - ``main_typical``, ``main_corners``, ``supply_power``
    * - The ring barely starts at ss and 85 C
      - Forward growth at code 0 of 0.24 Np/ns at ss, 85 C, 1.14 V in the crossings record.
      - serious
-     - An own row at the slow corner and 85 C. The amplifiers' current falls by a third there,
-       and the row is not met yet.
+     - An own row at the slow corner and 85 C. The unpowered dummies and a 2.52 um local mirror
+       raised the growth there from -0.60 to 1.67 Np/ns (amp bench). The amplifiers' current
+       falls by about a fifth from -20 to 85 C with the rsil reference, and a resistor blend
+       that holds it at 85 C starves the cold slow corner, so the row is not met yet
+       (doc/design_notes.rst).
      - ``amp_growth_slow_hot``, ``make crossings``
    * - CI over its CPU budget
      - 232 core-minutes with other runs on the machine, 200 in the project's own record.
      - serious
      - The model bench takes the bank's steps from the ring's small-signal resonance, so it runs
-       three transients a corner instead of eight. The cost of the clean-clone run is in
-       README.md and on the pending list.
+       three transients a corner instead of eight. The phase bench makes one run a sample and
+       reads half-nanosecond windows, and the ring runs are sized to this revision's settling.
+       The cost of the clean-clone run is in README.md and on the pending list.
      - ``time .ci/run``
    * - Swing floor and headroom at slow
      - 0.85 Vpp leaves 0.256 V for both peaks' drops at slow, against 0.48 V measured.
      - blocker
      - Budget of 0.78 to 0.95 Vpp and 0.30 V for both drops. The pushing bench prints both drops
-       and the swing at both supplies, at every corner (README.md gives the sign-off run's).
+       and the swing at both supplies, at every corner. With the unpowered dummies the swing at
+       codes 0 and 15 is 0.82 to 0.95 Vpp at every corner, and the drops at slow are 0.12 and
+       0.14 V, within the budget.
      - ``pushing.drop_top_v``, ``pushing.drop_bottom_v``
    * - Power budget in schematic figures
      - 26.4 mW on the schematic against 28.95 mW extracted.
      - serious
      - Every part as an extracted figure from ``make power-split``: amplifiers, tap buffers,
-       dummies and the rest (doc/datasheet.rst).
+       dummies and the rest (doc/records.rst). With the dummies unpowered the total at typical
+       is 28.37 mW (power bench), within the 28.5 mW of the budget.
      - ``supply_power``, ``make power-split``
    * - A slow amplitude loop passes the settle rule unsettled
      - With a 5 ns loop the 2 MHz rule passes while two thirds of the correction is missing.

@@ -36,66 +36,71 @@ pushing there.
 Crossings of the ranges
 -----------------------
 
-``make crossings JOBS=2`` runs each block's shortest bench once at the crossings of the
+``make crossings JOBS=7`` runs each block's shortest bench once at the crossings of the
 specification's supply, temperature and passive ranges beyond the three sign-off corners, with
-the extracted segment in the ring (``records/crossings.toml``). The figures are those that the
-benches print, and "failed" gives a run's own message. The tune runs at 1.14 V were 5.5 ns long
-then, against 4.5 ns now, and each settled by 2.8 ns, within either length. The tune runs at
-1.26 V were 3 ns long, against 2.6 ns now.
+the extracted segment in the ring (``records/crossings.toml``), on the third revision with
+unpowered dummies. The figures are those that the benches print, and "failed" gives a run's
+own message. The target itself stopped with an error, because xargs reports the failed tune
+runs, and the table was then made with ``python3 -m rtwo.crossings build/crossings``. These
+corners take the typical passives unless their name says otherwise, so ss_hot is not the
+wcs corner of amp_growth_slow_hot.
 
 ::
 
     | Corner | Bench | Figures |
     |---|---|---|
-    | ss_cold | amp | direction_ratio 0.3921, growth_fwd_c0 3.985, growth_ratio 0.005743, g_pair_ms 4.495, dc_buf_ff_per_v 0.9214 |
-    | ss_cold | bias | i_ref_ua 40.91, i_push_pct 0.5193, t_settle_ns 6.56, overshoot_pct 0.2294 |
-    | ss_cold | buf | c_in_ff 26.96, dc_dv_ff_per_v -0.865, tap_low_v 0, tap_high_v 0.9804, duty_pct 46.54 |
-    | ss_cold | detect | trip_vpp 0.6063, ready_open_v 0.00191, vref_zero_ok 1, ready_pulse_low 1 |
-    | ss_cold | leak | i_pd_ua 0.0003304 |
-    | ss_cold | tune | f0_ghz 12.7, f15_ghz 15.23, step78_mhz 176.2, settle_ns 2.3 |
-    | ss_hot | amp | direction_ratio 0.2536, growth_fwd_c0 0.2435, growth_ratio -2.003, g_pair_ms 3.55, dc_buf_ff_per_v 0.08333 |
-    | ss_hot | bias | i_ref_ua 29.15, i_push_pct 0.05571, t_settle_ns 8.005, overshoot_pct 6.093 |
-    | ss_hot | buf | c_in_ff 25.02, dc_dv_ff_per_v 0.1125, tap_low_v 0.1086, tap_high_v 0.953, duty_pct 51.53 |
-    | ss_hot | detect | trip_vpp 0.6598, ready_open_v 0.002033, vref_zero_ok 1, ready_pulse_low 1 |
-    | ss_hot | leak | i_pd_ua 0.02259 |
-    | ss_hot | tune | f0_ghz 12.69, f15_ghz 15.18, step78_mhz 172.8, settle_ns 2.8 |
-    | ff_hot_low | amp | direction_ratio 0.2568, growth_fwd_c0 1.619, growth_ratio -0.9653, g_pair_ms 4.07, dc_buf_ff_per_v 0.2099 |
-    | ff_hot_low | bias | i_ref_ua 27.84, i_push_pct 0.1786, t_settle_ns 5.536, overshoot_pct 35.21 |
-    | ff_hot_low | buf | c_in_ff 26.34, dc_dv_ff_per_v 0.0725, tap_low_v 0.1833, tap_high_v 1.08, duty_pct 59.03 |
-    | ff_hot_low | detect | trip_vpp 0.6248, ready_open_v 0.003112, vref_zero_ok 1, ready_pulse_low 1 |
-    | ff_hot_low | leak | i_pd_ua 0.3435 |
-    | ff_hot_low | tune | f0_ghz 12.65, f15_ghz 15.21, step78_mhz 177.5, settle_ns 1.5 |
-    | ff_cold_high | amp | direction_ratio 0.4099, growth_fwd_c0 7.185, growth_ratio 0.1594, g_pair_ms 5.558, dc_buf_ff_per_v 0.2551 |
-    | ff_cold_high | bias | i_ref_ua 38.91, i_push_pct 0.1474, t_settle_ns 3.514, overshoot_pct 74.94 |
-    | ff_cold_high | buf | c_in_ff 28.23, dc_dv_ff_per_v -0.0775, tap_low_v 0.08761, tap_high_v 1.216, duty_pct 56.03 |
-    | ff_cold_high | detect | trip_vpp 0.5914, ready_open_v 0.003577, vref_zero_ok 1, ready_pulse_low 1 |
-    | ff_cold_high | leak | i_pd_ua 0.007315 |
-    | ff_cold_high | tune | failed: the post of bench tune exited with 1: error: frequency still drifts by 3.4 MHz in the last two windows; see build/crossi |
-    | ff_passives_wcs | amp | direction_ratio 0.2708, growth_fwd_c0 1.565, growth_ratio -0.8972, g_pair_ms 4.031, dc_buf_ff_per_v 0.1246 |
-    | ff_passives_wcs | bias | i_ref_ua 22.9, i_push_pct 0.1451, t_settle_ns 5.159, overshoot_pct 159.1 |
-    | ff_passives_wcs | buf | c_in_ff 26.38, dc_dv_ff_per_v 0.13, tap_low_v 0.3424, tap_high_v 1.198, duty_pct 64.53 |
-    | ff_passives_wcs | detect | trip_vpp 0.6238, ready_open_v 0.003693, vref_zero_ok 1, ready_pulse_low 1 |
-    | ff_passives_wcs | leak | i_pd_ua 0.3626 |
-    | ff_passives_wcs | tune | f0_ghz 12.26, f15_ghz 15, step78_mhz 188.3, settle_ns 0.7 |
-    | ss_passives_bcs | amp | direction_ratio 0.383, growth_fwd_c0 4.7, growth_ratio 0.01356, g_pair_ms 4.781, dc_buf_ff_per_v 0.5647 |
-    | ss_passives_bcs | bias | i_ref_ua 52.94, i_push_pct 3.015, t_settle_ns 8.986, overshoot_pct 0.0363 |
-    | ss_passives_bcs | buf | c_in_ff 27.53, dc_dv_ff_per_v 2.595, tap_low_v 0, tap_high_v 0.9846, duty_pct 45.54 |
-    | ss_passives_bcs | detect | trip_vpp 0.5969, ready_open_v 0.001817, vref_zero_ok 1, ready_pulse_low 1 |
-    | ss_passives_bcs | leak | i_pd_ua 0.0003304 |
-    | ss_passives_bcs | tune | f0_ghz 13.15, f15_ghz 15.55, step78_mhz 168.3, settle_ns 2 |
+    | ss_cold | amp | direction_ratio 0.3818, growth_fwd_c0 6.587, growth_ratio 0.1722, g_pair_ms 4.856, dc_buf_ff_per_v 1.576 |
+    | ss_cold | bias | i_ref_ua 40.91, i_push_pct 0.5198, t_settle_ns 6.765, overshoot_pct 0.0036 |
+    | ss_cold | buf | c_in_ff 27.97, dc_dv_ff_per_v -1.212, tap_low_v 0.00396, tap_high_v 1.016, duty_pct 47.04 |
+    | ss_cold | detect | trip_vpp 0.653, ready_open_v 0.00191, vref_zero_ok 1, ready_pulse_low 1 |
+    | ss_cold | leak | i_pd_ua 0.0003303 |
+    | ss_cold | tune | f0_ghz 12.73, f15_ghz 15.1, step78_mhz 161.4, settle_ns 0.4 |
+    | ss_hot | amp | direction_ratio 0.248, growth_fwd_c0 2.523, growth_ratio -0.5468, g_pair_ms 3.899, dc_buf_ff_per_v 0.6512 |
+    | ss_hot | bias | i_ref_ua 29.15, i_push_pct 0.05564, t_settle_ns 7.934, overshoot_pct 6.359 |
+    | ss_hot | buf | c_in_ff 25.24, dc_dv_ff_per_v -1.157, tap_low_v 0.04252, tap_high_v 0.9655, duty_pct 47.04 |
+    | ss_hot | detect | trip_vpp 0.7452, ready_open_v 0.002033, vref_zero_ok 1, ready_pulse_low 1 |
+    | ss_hot | leak | i_pd_ua 0.02257 |
+    | ss_hot | tune | f0_ghz 12.67, f15_ghz 14.97, step78_mhz 155.9, settle_ns 1.2 |
+    | ff_hot_low | amp | direction_ratio 0.2546, growth_fwd_c0 4.318, growth_ratio -0.2521, g_pair_ms 4.517, dc_buf_ff_per_v 0.05367 |
+    | ff_hot_low | bias | i_ref_ua 27.84, i_push_pct 0.1786, t_settle_ns 5.557, overshoot_pct 34.42 |
+    | ff_hot_low | buf | c_in_ff 26.44, dc_dv_ff_per_v 0.285, tap_low_v 0.08864, tap_high_v 1.06, duty_pct 54.53 |
+    | ff_hot_low | detect | trip_vpp 0.7108, ready_open_v 0.003112, vref_zero_ok 1, ready_pulse_low 1 |
+    | ff_hot_low | leak | i_pd_ua 0.3434 |
+    | ff_hot_low | tune | failed: the post of bench tune exited with 1: error: frequency still drifts by 2.37 MHz in the last two windows; see build/cross |
+    | ff_cold_high | amp | direction_ratio 0.4064, growth_fwd_c0 10.83, growth_ratio 0.2702, g_pair_ms 6.162, dc_buf_ff_per_v 0.1111 |
+    | ff_cold_high | bias | i_ref_ua 38.91, i_push_pct 0.1474, t_settle_ns 3.539, overshoot_pct 67.68 |
+    | ff_cold_high | buf | c_in_ff 28.99, dc_dv_ff_per_v 0.3575, tap_low_v 0.05328, tap_high_v 1.199, duty_pct 54.03 |
+    | ff_cold_high | detect | trip_vpp 0.6428, ready_open_v 0.003577, vref_zero_ok 1, ready_pulse_low 1 |
+    | ff_cold_high | leak | i_pd_ua 0.007314 |
+    | ff_cold_high | tune | f0_ghz 12.97, f15_ghz 15.48, step78_mhz 173, settle_ns 0.8 |
+    | ff_passives_wcs | amp | direction_ratio 0.2715, growth_fwd_c0 4.121, growth_ratio -0.2362, g_pair_ms 4.503, dc_buf_ff_per_v 0.08806 |
+    | ff_passives_wcs | bias | i_ref_ua 22.9, i_push_pct 0.1451, t_settle_ns 5.931, overshoot_pct 154.8 |
+    | ff_passives_wcs | buf | c_in_ff 26.01, dc_dv_ff_per_v 0.3325, tap_low_v 0.2061, tap_high_v 1.177, duty_pct 58.53 |
+    | ff_passives_wcs | detect | trip_vpp 0.6889, ready_open_v 0.003693, vref_zero_ok 1, ready_pulse_low 1 |
+    | ff_passives_wcs | leak | i_pd_ua 0.3624 |
+    | ff_passives_wcs | tune | failed: the post of bench tune exited with 1: error: frequency still drifts by 2.15 MHz in the last two windows; see build/cross |
+    | ss_passives_bcs | amp | direction_ratio 0.3641, growth_fwd_c0 7.289, growth_ratio 0.1658, g_pair_ms 5.03, dc_buf_ff_per_v 0.5965 |
+    | ss_passives_bcs | bias | i_ref_ua 52.94, i_push_pct 3.019, t_settle_ns 9.894, overshoot_pct 0.0023 |
+    | ss_passives_bcs | buf | c_in_ff 29.56, dc_dv_ff_per_v 5.51, tap_low_v 0.001102, tap_high_v 1.011, duty_pct 45.54 |
+    | ss_passives_bcs | detect | trip_vpp 0.6646, ready_open_v 0.001817, vref_zero_ok 1, ready_pulse_low 1 |
+    | ss_passives_bcs | leak | i_pd_ua 0.0003303 |
+    | ss_passives_bcs | tune | f0_ghz 13.19, f15_ghz 15.43, step78_mhz 152.9, settle_ns 0.3 |
 
 Against the rows that these figures feed at the sign-off corners:
 
-- The forward growth at code 0 falls to 0.24 nepers per ns at ss_hot, 1.62 at ff_hot_low and
-  1.57 at ff_passives_wcs, below the 2 nepers per ns that amp_growth_slow asks at slow. The ring
-  still starts forward in the amp bench's pole at every crossing.
+- The forward growth at code 0 is at least 2.5 nepers per ns at every crossing (2.52 at ss_hot),
+  against 0.24 to 1.62 at ss_hot, ff_hot_low and ff_passives_wcs in the second revision.
 - The bias current moves by 0.52 % at ss_cold and 3.0 % at ss_passives_bcs over vdd +/- 20 mV,
-  against the 0.4 % of bias_supply.
-- The tune bench at ff_cold_high did not settle within its 3 ns run.
+  against the 0.4 % of bias_supply, as before.
+- The tune bench at ff_hot_low and ff_passives_wcs did not settle within its runs (4.6 and
+  3.5 ns), with 2.37 and 2.15 MHz between the last two windows.
 - Code 0 stays at or below 13.3 GHz and code 15 at or above 14.7 GHz wherever the tune bench
-  settled, G_b/G_f stays at or below 0.41, and the buffer's capacitance against supply in the amp bench stays at or below
-  0.92 fF/V. The buf bench's own figure reaches 2.6 fF/V at ss_passives_bcs.
-- The detector trips between 0.59 and 0.66 Vpp, as at the sign-off corners.
+  settled, G_b/G_f stays at or below 0.41, and the buffer's capacitance against supply in the
+  amp bench stays at or below 1.58 fF/V, over the 1.5 of buffer_supply at ss_cold. The buf
+  bench's own figure reaches 5.5 fF/V at ss_passives_bcs.
+- The detector trips between 0.64 and 0.75 Vpp, so at ff_cold_high it trips below 0.65 Vpp.
+- No start-up run is part of this target. A start-up run at the slow corner at 85 C settled at
+  0.47 Vpp at code 0 and ready did not rise (doc/design_notes.rst).
 
 These cases stand on the pending list as ``crossings``.
 
@@ -369,11 +374,13 @@ the tuning table. The run costs about 36 ns of the ring at each corner.
 Supply power of each part
 -------------------------
 
-``make power-split`` moves every MOS terminal on vddr in the extracted segment onto a node of its
-part (amplifier, each buffer, bank drivers), joined to vddr by a 0 V source inside the segment,
+``make power-split`` moves every MOS terminal on vddr or vbuf in the extracted segment onto a node
+of its part (amplifier, each buffer, bank drivers), joined to that supply by a 0 V source inside
+the segment,
 and runs the power bench's condition at tt, code 8 (``rtwo.powersplit``). Each part's power is
-its mean current in the settled window times the mean supply at the IP's pin. Extracted segment,
-third revision, run made with ``make power-split``:
+its mean current in the settled window times the mean supply at the IP's pin. The tap buffers'
+supply is their own pin vbuf, which the tap segments take from vddr and the dummy segments from
+vss. Extracted segment, third revision with unpowered dummies, run made with ``make power-split``:
 
 .. list-table::
    :header-rows: 1
@@ -382,21 +389,25 @@ third revision, run made with ``make power-split``:
      - Power (mW)
      - Budget (mW)
    * - amplifiers, eight
-     - 18.78
+     - 21.32
      - 17
    * - tap buffers, segments 0, 2, 4 and 6
-     - 6.39
+     - 6.49
      - 7
    * - dummy buffers, segments 1, 3, 5 and 7
-     - 3.96
+     - 0.00
      - 3
    * - bank drivers
      - 0.00
      - (in the rest)
    * - rest (bias, detector, header, level)
-     - 0.58
+     - 0.57
      - 1
    * - total at the supply pin
-     - 29.71
+     - 28.37
      - 28.5 (specification 30)
+
+The amplifiers take 4.3 mW over their share of the budget, which the dummies' 3 mW, the other
+parts' margins and the 0.5 mW that the shares leave of the total pay for. With the dummies powered and the 1.88 um mirror the same run gave
+18.78, 6.39, 3.96 and 0.58 mW, 29.71 mW in all.
 

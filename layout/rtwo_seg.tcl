@@ -23,7 +23,7 @@ set amp(nfp) 8
 set amp(cc) 10.0                          ;# PMOS gate coupling
 set amp(rb_l) 1.0
 set amp(rb_w) 0.5
-set amp(bias_wn) 1.88
+set amp(bias_wn) 2.52
 set amp(bias_nfn) 4
 set amp(bias_wp) 3.0
 set amp(bias_nfp) 3
@@ -50,6 +50,7 @@ set decap(side) 20.0
 set decap(x) 12.0
 
 # supply straps
+set strap(vbuf) 70.5                       ;# buffers only, so that the dummies can go unpowered
 set strap(vddr) 74.0
 set strap(vss) 77.0
 set strap(width) 2.0
@@ -607,7 +608,7 @@ proc buffer {yb} {
     sources [sx $xrep] $yp $wrp 1 $yptap
     drains [sx $xrep] $yp $wrp 1 $ypdb
     narrow [sx $xrep] $yp
-    tap n [sx $xl] [sx $xpr] $yptap [sx $xl] [sx $::strap(vddr)]
+    tap n [sx $xl] [sx $xpr] $yptap [sx $xl] [sx $::strap(vbuf)]
     set ::buf(vddr_rail) $yptap
     mrect nwell [expr {$xl - 0.4}] [expr {$yp - $wp / 2.0 - 0.31}] [expr {$xpr + 0.4}] [expr {$yptap + 0.85}]
 
@@ -679,7 +680,19 @@ proc buffers {yb} {
     }
     set side 1
     rail_vias $::buf(vss_rail) vss
-    rail_vias $::buf(vddr_rail) vddr
+    rail_vias $::buf(vddr_rail) vbuf
+
+    # buffer supply straps over this block alone, joined on Metal2 in the gap below it
+    global strap
+    set yj [expr {$yb - 1.5}]
+    rect metal2 [expr {-$strap(vbuf)}] [expr {$yj - 0.3}] $strap(vbuf) [expr {$yj + 0.3}]
+    foreach s {1 -1} {
+        set x [expr {$s * $strap(vbuf)}]
+        rect metal3 [expr {$x - $strap(width) / 2.0}] [expr {$yj - 0.5}] [expr {$x + $strap(width) / 2.0}] $top
+        via via2 $x $yj
+    }
+    label_port vbuf metal3 [expr {$strap(vbuf) - 0.5}] [expr {$yb + 0.5}] \
+        [expr {$strap(vbuf) + 0.5}] [expr {$yb + 1.5}]
     return $top
 }
 

@@ -4,7 +4,7 @@
 * Four sections, an amplifier stub and a buffer stub at the segment's start, and a bank stub at
 * its middle. bank_at_amp=1 connects the bank at the amplifier node itself, with no stub between
 * them. cross=1 swaps the conductors after the bank node, which closes the ring as a Moebius loop.
-.subckt rtwo_span ip in op on sp sn ap an kp kn tp tn b0 b1 b2 b3 vddr vbn vplate vss bank_at_amp=0 cross=0 lseg=201
+.subckt rtwo_span ip in op on sp sn ap an kp kn tp tn b0 b1 b2 b3 vddr vbuf vbn vplate vss bank_at_amp=0 cross=0 lseg=204
 xl1 ip in m1p m1n vss rtwo_tl len={lseg/4}
 xl2 m1p m1n m2p m2n vss rtwo_tl len={lseg/4}
 .if (cross == 1)
@@ -18,27 +18,29 @@ xl4 m3p m3n op on vss rtwo_tl len={lseg/4}
 xsa ip in ap an vss rtwo_tl len=40
 xsb ip in bp bn vss rtwo_tl len=40
 .if (bank_at_amp == 1)
-xseg ap an ap an bp bn sp sn tp tn b0 b1 b2 b3 vddr vbn vplate vss rtwo_seg
+xseg ap an ap an bp bn sp sn tp tn b0 b1 b2 b3 vddr vbuf vbn vplate vss rtwo_seg
 .else
 xsk m2p m2n kp kn vss rtwo_tl len=40
-xseg ap an kp kn bp bn sp sn tp tn b0 b1 b2 b3 vddr vbn vplate vss rtwo_seg
+xseg ap an kp kn bp bn sp sn tp tn b0 b1 b2 b3 vddr vbuf vbn vplate vss rtwo_seg
 .endif
 .ends rtwo_span
 
 
 * RING
-.subckt rtwo_ring vddr vbn vplate vss b0 b1 b2 b3 a0p a0n tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 bank_at_amp=0 lseg=201
-x0 l0p l0n l1p l1n s0p s0n a0p a0n k0p k0n tap0 tap4 b0 b1 b2 b3 v0 vbn vplate vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
-x1 l1p l1n l2p l2n s1p s1n a1p a1n k1p k1n d1p d1n b0 b1 b2 b3 v1 vbn vplate vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
-x2 l2p l2n l3p l3n s2p s2n a2p a2n k2p k2n tap1 tap5 b0 b1 b2 b3 v2 vbn vplate vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
-x3 l3p l3n l4p l4n s3p s3n a3p a3n k3p k3n d3p d3n b0 b1 b2 b3 v3 vbn vplate vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
-x4 l4p l4n l5p l5n s4p s4n a4p a4n k4p k4n tap2 tap6 b0 b1 b2 b3 v4 vbn vplate vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
-x5 l5p l5n l6p l6n s5p s5n a5p a5n k5p k5n d5p d5n b0 b1 b2 b3 v5 vbn vplate vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
-x6 l6p l6n l7p l7n s6p s6n a6p a6n k6p k6n tap3 tap7 b0 b1 b2 b3 v6 vbn vplate vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
-x7 l7p l7n l0p l0n s7p s7n a7p a7n k7p k7n d7p d7n b0 b1 b2 b3 v7 vbn vplate vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg} cross=1
+.subckt rtwo_ring vddr vbn vplate vss b0 b1 b2 b3 a0p a0n tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 bank_at_amp=0 lseg=204
+x0 l0p l0n l1p l1n s0p s0n a0p a0n k0p k0n tap0 tap4 b0 b1 b2 b3 v0 v0 vbn vplate vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
+x1 l1p l1n l2p l2n s1p s1n a1p a1n k1p k1n vss vss b0 b1 b2 b3 v1 vss vbn vplate vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
+x2 l2p l2n l3p l3n s2p s2n a2p a2n k2p k2n tap1 tap5 b0 b1 b2 b3 v2 v2 vbn vplate vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
+x3 l3p l3n l4p l4n s3p s3n a3p a3n k3p k3n vss vss b0 b1 b2 b3 v3 vss vbn vplate vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
+x4 l4p l4n l5p l5n s4p s4n a4p a4n k4p k4n tap2 tap6 b0 b1 b2 b3 v4 v4 vbn vplate vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
+x5 l5p l5n l6p l6n s5p s5n a5p a5n k5p k5n vss vss b0 b1 b2 b3 v5 vss vbn vplate vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
+x6 l6p l6n l7p l7n s6p s6n a6p a6n k6p k6n tap3 tap7 b0 b1 b2 b3 v6 v6 vbn vplate vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
+x7 l7p l7n l0p l0n s7p s7n a7p a7n k7p k7n vss vss b0 b1 b2 b3 v7 vss vbn vplate vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg} cross=1
 
-* The buffers of the odd segments are the same cell with an unloaded output (d1p to d7n). Every
-* tap spacing spans one loaded and one unloaded segment, so the spacings stay equal.
+* The odd segments are the same cell with its buffers unpowered, vbuf and both outputs on vss, so
+* only the buffers' input networks load the line there. An open output drifted on its junctions
+* and moved the frequency for several ns. Every tap spacing spans one tap and one dummy segment,
+* so the spacings stay equal.
 
 * directional routes
 * Segment k takes its directional input from segment k-2's amplifier node, 45 degrees upstream.

@@ -43,14 +43,12 @@ EXTRACTED_MARK = "* rtwo_seg, extracted"
 def run_length(vdd):
     """Length of each run at a corner's supply, in s, the tstop of benches/preset.spice.
 
-    The runs settle from the preset within about 2.3, 1.9 and 1.8 ns at slow, typical and fast
+    The runs settle from the preset within about 2.4 ns at slow and 1.0 ns at typical and fast
     on the drawn segment, and the rule then needs two 1 ns windows.
     """
     if vdd < 1.17:
-        return 4.5e-9
-    if vdd > 1.23:
-        return 4.4e-9
-    return 4.3e-9
+        return 4.6e-9
+    return 3.5e-9
 
 
 def table_name(index):

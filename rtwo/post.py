@@ -18,6 +18,8 @@ from .wave import WaveformError, load
 PRESET_END = 0.3e-9
 WINDOW = 1e-9
 DRIFT_HZ = 2e6
+PHASE_WINDOW = 0.5e-9  # phase errors are static, so half windows at the same drift rate
+PHASE_DRIFT_HZ = 1e6
 PUSH_DRIFT_HZ = 0.4e6
 MIN_FORWARD_DB = 20.0
 PUSH_STEP_V = 0.04
@@ -70,11 +72,11 @@ def ring_state(waves, start, stop):
     }
 
 
-def settled(waves):
-    """The ring over two consecutive windows whose frequencies agree within DRIFT_HZ."""
+def settled(waves, window=WINDOW, drift=DRIFT_HZ):
+    """The ring over two consecutive windows whose frequencies agree within drift."""
     differential = waves["a0p"] - waves["a0n"]
-    begin, first, second = measure.settle(waves.time, differential, WINDOW, DRIFT_HZ, start=PRESET_END)
-    state = ring_state(waves, begin, begin + 2 * WINDOW)
+    begin, first, second = measure.settle(waves.time, differential, window, drift, start=PRESET_END)
+    state = ring_state(waves, begin, begin + 2 * window)
     state["drift"] = second - first
     state["settle"] = begin
     return state
@@ -178,7 +180,7 @@ def split(folder):
 
 
 def phase(folder):
-    state = settled(load(folder / "phase.txt"))
+    state = settled(load(folder / "phase.txt"), PHASE_WINDOW, PHASE_DRIFT_HZ)
     figures = {"spacing_err_deg": state["spacing_err"], "f_ghz": state["freq"] / 1e9, **worst_settling([state])}
     for index, lag in enumerate(state["lags"]):
         figures[f"lag{index}_deg"] = float(lag)

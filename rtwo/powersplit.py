@@ -4,9 +4,10 @@
     python3 -m rtwo.powersplit deck OUT                the copies of the levels above it, and the deck
     python3 -m rtwo.powersplit report [FOLDER]         the figures of one run, from its table
 
-Every device with a terminal on vddr is given to the part whose nets it touches, and that
-terminal moves to the part's own node, which a 0 V source joins to vddr inside the segment. The
-bulk stays on vddr. The tap buffers are those of the even segments, the dummies those of the odd.
+Every device with a terminal on vddr or on the buffers' vbuf is given to the part whose nets it
+touches, and that terminal moves to the part's own node, which a 0 V source joins to its supply
+inside the segment. The bulk stays on the supply. The tap buffers are those of the even
+segments, the dummies (unpowered) those of the odd.
 """
 
 import os
@@ -26,6 +27,7 @@ SEGMENTS = 8
 LEVELS = ("rtwo_seg", "rtwo_span", "rtwo_ring", "rtwo_top", "rtwo_bench", "rtwo_mixer")
 SOURCES = ("netlist/rtwo_ring.spice", "netlist/rtwo_top.spice", "benches/fixture.spice")
 SUFFIX = "_psplit"
+SUPPLIES = ("vddr", "vbuf")
 
 
 class SplitError(Exception):
@@ -47,23 +49,29 @@ def part_of(nets):
 
 
 def split_netlist(text):
-    """The extracted segment with each MOS terminal on vddr moved to its part's probed node."""
-    lines, used, inside = [], set(), False
+    """The extracted segment with each MOS terminal on a supply moved to its part's probed node.
+
+    The supplies are vddr and the buffers' own vbuf; the probe joins a part's node to the supply
+    that its devices sit on, and a part on both supplies fails.
+    """
+    lines, used, inside = [], {}, False
     for line in text.splitlines():
         words = line.split()
         if words[:2] == [".subckt", "rtwo_seg"]:
             inside = True
             line = line.replace("rtwo_seg", "rtwo_seg" + SUFFIX, 1)
         elif inside and words[:1] == [".ends"]:
-            lines += [f"vpart_{part} vddr vddr_{part} 0" for part in PARTS if part in used]
+            lines += [f"vpart_{part} {used[part]} vddr_{part} 0" for part in PARTS if part in used]
             inside = False
             line = f".ends rtwo_seg{SUFFIX}"
         elif inside and words and words[0].upper().startswith("X") and any("mos" in word for word in words[5:6]):
             drain, gate, source, bulk = words[1:5]
-            if "vddr" in (drain, source):
-                part = part_of([net for net in (drain, gate, source) if net != "vddr"])
-                used.add(part)
-                words[1:4] = [f"vddr_{part}" if net == "vddr" else net for net in (drain, gate, source)]
+            supply = [net for net in (drain, source) if net in SUPPLIES]
+            if supply:
+                part = part_of([net for net in (drain, gate, source) if net not in SUPPLIES])
+                if used.setdefault(part, supply[0]) != supply[0]:
+                    raise SplitError(f"part {part} sits on both {used[part]} and {supply[0]}")
+                words[1:4] = [f"vddr_{part}" if net == supply[0] else net for net in (drain, gate, source)]
                 line = " ".join(words)
         lines.append(line)
     if not used:

@@ -22,7 +22,7 @@ LEVELS = ("rtwo_seg", "rtwo_span", "rtwo_ring", "rtwo_top", "rtwo_bench", "rtwo_
 SOURCES = ("netlist/rtwo_seg.spice", "netlist/rtwo_ring.spice", "netlist/rtwo_top.spice", "benches/fixture.spice")
 HELD_LINES = {
     "bias": (r"^(xbias )vddr( vbn vplate vss rtwo_bias)", r"\1vfix\2"),
-    "buffers": (r"^(xbuf[pn] b[pn] t[pn] )vddr( vss vbn rtwo_buf)", r"\1vfix\2"),
+    "buffers": (r"^(x[0246] .* b0 b1 b2 b3 v[0246] )v[0246]( vbn vplate vss rtwo_span)", r"\1vfix\2"),
 }
 
 

@@ -57,9 +57,9 @@ def test_equation_by_hand():
 def test_line_inductance_matches_the_netlists():
     ring = (ROOT / "netlist/rtwo_ring.spice").read_text()
     line = (ROOT / "netlist/rtwo_tl.spice").read_text()
-    assert ring.count("lseg=201") == 2
+    assert ring.count("lseg=204") == 2
     assert "lself={60p*scale}" in line and "kpn lp ln 0.35" in line
-    assert model.L_SEG == pytest.approx(60e-12 * 2.01 * 0.65)
+    assert model.L_SEG == pytest.approx(60e-12 * 2.04 * 0.65)
 
 
 def test_fit_recovers_a_known_line():
@@ -287,7 +287,7 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
 
 def test_deck_runs_every_condition_in_order():
     text = modelbench.deck("h.spice", "n.spice", 1.2)
-    assert text.count("tran 1p 4.3e-09") == len(modelbench.CONDITIONS)
+    assert text.count("tran 1p 3.5e-09") == len(modelbench.CONDITIONS)
     tables = [line.split()[1] for line in text.splitlines() if line.startswith("wrdata")]
     assert tables == [modelbench.table_name(index) for index in range(len(modelbench.CONDITIONS))]
     assert tables == ["model_c15_+0mv.txt", "model_c8_+0mv.txt", "model_c8_+20mv.txt"]
@@ -306,3 +306,10 @@ def test_ac_deck_excites_a_forward_wave_at_every_code():
     tables = [line.split()[1] for line in text.splitlines() if line.startswith("wrdata")]
     assert tables == [modelbench.ac_table_name(code) for code in modelbench.AC_CODES]
     assert "kick=0" in text
+
+
+def test_run_length_is_the_preset_tstop():
+    preset = (ROOT / "benches/preset.spice").read_text()
+    assert ".csparam tstop={vdd < 1.17 ? 4.6e-9 : 3.5e-9}" in preset
+    assert modelbench.run_length(1.14) == 4.6e-9
+    assert modelbench.run_length(1.2) == modelbench.run_length(1.26) == 3.5e-9

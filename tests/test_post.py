@@ -94,6 +94,18 @@ def test_phase_spacing_finds_the_bad_tap(tmp_path, capsys):
     assert values["lag5_deg"] == pytest.approx(42.5, abs=0.2)
 
 
+def test_phase_settles_in_half_windows(tmp_path, capsys):
+    offsets = [0, 0, 2.0, 0, 0, 0, 0, 0]
+    record = rotating(15.2e9, stop=2.5e-9, tap_offsets=offsets, drift=40e6)
+    code, values = figures(capsys, "phase", bench_folder(tmp_path, {"phase.txt": record}))
+    # 16 MHz exp(-b / 0.5 ns) between half windows falls under 1 MHz from b = 1.39 ns
+    assert code == 0
+    assert values["settle_ns"] == pytest.approx(1.4, abs=0.051)
+    assert values["spacing_err_deg"] == pytest.approx(2.0, abs=0.2)
+    assert values["lag1_deg"] == pytest.approx(47.0, abs=0.2)
+    assert values["lag2_deg"] == pytest.approx(43.0, abs=0.2)
+
+
 def test_pushing_ratio_and_proxy(tmp_path, capsys):
     folder = bench_folder(tmp_path, {
         "push_stub_hi.txt": rotating(14.004e9, second=0.05, second_phase=np.radians(10)),

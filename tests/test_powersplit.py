@@ -7,10 +7,10 @@ from rtwo.wave import WaveformError
 from synth import SUPPLY, ring, times, write
 
 SEGMENT = """* rtwo_seg, extracted by Magic
-.subckt rtwo_seg ap an kp kn bp bn sp sn tp tn b0 b1 b2 b3 vddr vbn vss
+.subckt rtwo_seg ap an kp kn bp bn sp sn tp tn b0 b1 b2 b3 vddr vbuf vbn vss
 X0 ap xamp_gate_p vddr vddr sg13_lv_pmos w=2.4e-05 l=0.13u ng=8
-X1 tp xbufp_gp vddr vddr sg13_lv_pmos w=2.1e-05 l=0.13u ng=12
-X2 vddr xbufn_gp tn vddr sg13_lv_pmos w=2.1e-05 l=0.13u ng=12
+X1 tp xbufp_gp vbuf vbuf sg13_lv_pmos w=2.1e-05 l=0.13u ng=12
+X2 vbuf xbufn_gp tn vbuf sg13_lv_pmos w=2.1e-05 l=0.13u ng=12
 X3 vddr b1 xbank_drive1 vddr sg13_lv_pmos w=1e-06 l=0.13u ng=1
 X4 ap sn vss vss sg13_lv_nmos w=2.4e-05 l=0.13u ng=12
 X5 xamp_vbp xamp_vbp vddr vddr sg13_lv_pmos w=3e-06 l=0.13u ng=3
@@ -24,15 +24,15 @@ def test_each_supply_terminal_goes_to_its_part():
     text = powersplit.split_netlist(SEGMENT)
     lines = {line.split()[0]: line.split() for line in text.splitlines() if line[:1] in "XCv"}
     assert lines["X0"][1:5] == ["ap", "xamp_gate_p", "vddr_amp", "vddr"]
-    assert lines["X1"][3] == "vddr_bufp"
+    assert lines["X1"][3] == "vddr_bufp" and lines["X1"][4] == "vbuf"
     assert lines["X2"][1] == "vddr_bufn" and lines["X2"][3] == "tn"
     assert lines["X3"][1] == "vddr_bank"
     assert lines["X5"][3] == "vddr_amp" and lines["X5"][4] == "vddr"
     # devices off vddr, the decap and the parasitics keep their nets
     assert lines["X4"][1:5] == ["ap", "sn", "vss", "vss"]
     assert lines["X6"][1:3] == ["vddr", "vss"] and lines["C0"][1:3] == ["ap", "vddr"]
-    for part in powersplit.PARTS:
-        assert f"vpart_{part} vddr vddr_{part} 0" in text
+    for part, supply in (("amp", "vddr"), ("bank", "vddr"), ("bufp", "vbuf"), ("bufn", "vbuf")):
+        assert f"vpart_{part} {supply} vddr_{part} 0" in text
     assert ".subckt rtwo_seg_psplit " in text and ".ends rtwo_seg_psplit" in text
 
 
@@ -42,6 +42,12 @@ def test_each_supply_terminal_goes_to_its_part():
 ])
 def test_a_device_of_no_part_or_of_two_fails(line, message):
     with pytest.raises(powersplit.SplitError, match=message):
+        powersplit.split_netlist(SEGMENT.replace("C0 ap", f"{line}\nC0 ap"))
+
+
+def test_a_part_on_both_supplies_fails():
+    line = "X9 vddr xbufp_gp tp vddr sg13_lv_pmos w=1u l=0.13u"
+    with pytest.raises(powersplit.SplitError, match="both vbuf and vddr"):
         powersplit.split_netlist(SEGMENT.replace("C0 ap", f"{line}\nC0 ap"))
 
 

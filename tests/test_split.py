@@ -20,7 +20,9 @@ def test_parts_of_a_known_split():
 def test_held_parts_move_to_vfix():
     both = split.netlist("both", ROOT)
     assert "xbias vfix vbn vplate vss rtwo_bias" in both
-    assert both.count("vfix vss vbn rtwo_buf") == 2
+    # the tap segments' buffer supply, while the dummies' stays on vss
+    assert both.count(" vfix vbn vplate vss rtwo_span") == 4
+    assert both.count(" vss vbn vplate vss rtwo_span") == 4
     assert "rtwo_top_both" in both and "rtwo_seg_both" in both
     plain = split.netlist("none", ROOT)
     assert "vfix vss" not in plain and "xbias vfix" not in plain

@@ -62,7 +62,7 @@ T {Vgs sets the line common mode near vddr/2.} 1260 -60 0 0 0.15 0.15 {}
 T {150 fF, about 5x the PMOS gate} 940 -200 0 0 0.15 0.15 {}
 T {3 kOhm, settles the gate in 0.5 ns} 790 -200 0 0 0.15 0.15 {}
 T {LOCAL PMOS BIAS} -300 130 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MB1 l=0.13u w=1.88u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MB1 l=0.13u w=2.52u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 0 {name=l25 lab=vbp}
 C {lab_pin.sym} -20 250 0 0 {name=l26 lab=vbn}
 C {lab_pin.sym} 20 280 0 0 {name=l27 lab=vss}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 320 250 0 0 {name=l32 lab=vddr}
 C {sg13g2_pr/cap_cmim.sym} 500 250 0 0 {name=CB model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 220 0 0 {name=l33 lab=vddr}
 C {lab_pin.sym} 500 280 0 0 {name=l34 lab=vbp}
-T {Four fingers of 0.47 um, 3.8 times the bias current, for 28.5 mW at typical} -60 300 0 0 0.15 0.15 {}
+T {Four fingers of 0.63 um, 5 times the bias current, within 28.5 mW at typical} -60 300 0 0 0.15 0.15 {}
 T {Three fingers of the pair PMOS} 260 300 0 0 0.15 0.15 {}
 T {54 fF to vddr, so vbp follows the supply} 460 300 0 0 0.15 0.15 {}
 T {Both devices of a side take their gate from the node two segments upstream through the route,} -300 170 0 0 0.15 0.15 {}

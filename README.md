@@ -15,7 +15,9 @@ common mode near half of vddr. The PMOS gate takes it through cap_cmim and is bi
 mirror of a supply-independent constant-gm reference. The tap buffers take the line on
 AC-coupled gates, so their line-side capacitance does not follow the supply, and their PMOS
 gate is biased from a local replica. The bank's off plates sit on a level from rtwo_bias
-(vplate) that does not follow the supply either.
+(vplate) that does not follow the supply either. The buffers have their own supply pin (vbuf):
+the tap segments take it from vddr, and the dummy segments leave their buffers unpowered, so
+that the dummies load the line only through the buffers' input networks and draw no power.
 
 ## Block diagram
 
@@ -31,7 +33,7 @@ gate is biased from a local replica. The bank's off plates sit on a level from r
         rtwo_seg = rtwo_amp + rtwo_bank + 2 × rtwo_buf + local decap (the drawn cell)
         directional input of seg k from seg k-2's amplifier node, over a Metal5 route
  code[3:0] ──► every bank       taps: buffers of seg0, 2, 4, 6 (both conductors) ──► tap0..tap7
-                                dummies: buffers of seg1, 3, 5, 7, outputs unloaded
+                                dummies: buffers of seg1, 3, 5, 7, unpowered (vbuf on vss)
 ```
 
 ## Pins
@@ -41,7 +43,7 @@ gate is biased from a local replica. The bank's off plates sit on a level from r
 | vdd, vss | supply | 1.14 to 1.26 V |
 | en | in | 1 runs the ring, 0 powers it down |
 | code[3:0] | in | tuning code, 0 is the lowest frequency, a set bit removes its capacitor |
-| vref | in | detector threshold from the bench, 0.05 V at every corner; open means never ready |
+| vref | in | detector threshold from the bench, 0.072 V at every corner; open means never ready |
 | ready | out | rises once the ring swing crosses the trip level, holds through short dips, low whenever en is low |
 | tap0 ... tap7 | out | tapk lags tap0 by k × 45 degrees |
 
@@ -49,61 +51,51 @@ gate is biased from a local replica. The bank's off plates sit on a level from r
 
 Every row of signoff/rtwo.toml is judged on the whole circuit with the extracted segment in all
 eight positions of the ring, and the header, bias and detector from their schematics. The table
-gives the `signoff run signoff/rtwo.toml` of the clean-clone `.ci/run` of commit 8ac63c9. That
-run failed: the tune and model benches at fast had not settled within their 3.6 ns runs (2.14
-MHz between the last two windows), so the rows of those two benches at fast have no figure
-there, and the planted model fault could catch nothing. The tt and slow figures of the tune and
-model rows are the project's posts (`rtwo.post tune`, `rtwo.modelbench report`) rerun on that
-run's tables, because signoff gives no figure to a bench that failed at one corner. The next commit lengthens the fast runs
-to 4.4 ns, in which codes 0 and 15 at fast settle at 1.1 and 1.8 ns (one-off runs of that CI
-run's fast tune deck, one code each). On that commit `signoff sim signoff/rtwo.toml model
---corner fast` gave a largest step of 184 MHz, a smallest of 119 MHz and 0.15 % at code 8, and
-`signoff sim signoff/segment.toml tune --corner fast` gave segment_code15 15.43 GHz, and
-`signoff sim signoff/rtwo.toml tune --corner fast` gave 13.18 GHz at code 0, 15.43 at code 15 and
-a step of 155 MHz, with all four codes settled by 1.8 ns (1.98 MHz of drift, against 2) and 8
-good taps at codes 0 and 15 (extracted segment). Its own clean-clone run has not been made. Figures of the tune and model rows
-at fast are missing below for that reason. A dash is a corner at which the row is not run. The
-status is the sign-off's, and "pending" rows stand in signoff/pending with their reason and
-attempts.
+gives `signoff run signoff/rtwo.toml` on the working tree of this revision before its commit
+(SIGNOFF OPEN, every miss on the pending list), except phase_spacing, which comes from `signoff
+sim signoff/rtwo.toml phase --corner tt --samples 30` with the single-run phase deck that the
+commit carries (the whole run read 3.92 degrees with the earlier two-run deck). A dash is a
+corner at which the row is not run. The status is the sign-off's, and "pending" rows stand in
+signoff/pending with their reason and attempts.
 
 | Row | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|
-| tune_code0, f at code 0 (GHz), limit ≤ 13.3 | 12.73 | 12.34 | no figure | extracted | error at fast in that run |
-| tune_code15, f at code 15 (GHz), limit ≥ 14.7 | 15.10 | 14.80 | no figure | extracted | error at fast in that run |
-| tune_step78, f8 − f7 (MHz), limit 1 to 250 | 161 | 166 | no figure | extracted | error at fast in that run |
-| phase_spacing, worst spacing, mean + 3σ of 30 samples (deg), limit ≤ 4 | 3.92 | – | – | extracted | met |
-| pushing at code 8 (MHz/V), limit ≤ 400 | 687 | 443 | 665 | extracted | pending |
-| pushing_vs_amp, limit ≤ 0.7 (stretch 0.5) | 1.07 | – | – | extracted | pending |
-| ready_time, en to ready (ns), limit ≤ 20 | 14.57 | 20.01 | 10.84 | extracted | pending |
-| ready_swing, least node swing after ready (V), limit ≥ 0.6 | 0.779 | 0.679 | 0.796 | extracted | met |
+| tune_code0, f at code 0 (GHz), limit ≤ 13.3 | 12.75 | 12.33 | 13.21 | extracted | met |
+| tune_code15, f at code 15 (GHz), limit ≥ 14.7 | 15.15 | 14.80 | 15.48 | extracted | met |
+| tune_step78, f8 − f7 (MHz), limit 1 to 250 | 164 | 168 | 157 | extracted | met |
+| phase_spacing, worst spacing, mean + 3σ of 30 samples (deg), limit ≤ 4 | 3.98 | – | – | extracted | met |
+| pushing at code 8 (MHz/V), limit ≤ 400 | 845 | 857 | 699 | extracted | pending |
+| pushing_vs_amp, limit ≤ 0.7 (stretch 0.5) | 1.10 | – | – | extracted | pending |
+| ready_time, en to ready (ns), limit ≤ 20 | 11.90 | 16.40 | 9.31 | extracted | met |
+| ready_swing, least node swing after ready (V), limit ≥ 0.6 | 0.870 | 0.804 | 0.889 | extracted | met |
 | main_typical, good taps, limit 8 | 8 | – | – | extracted | met |
-| main_corners, good taps, limit 8 | 8 | 0 | 8 | extracted | pending |
-| supply_power (mW), limit ≤ 30 | 29.71 | – | – | extracted | met |
+| main_corners, good taps, limit 8 | 8 | 8 | 8 | extracted | met |
+| supply_power (mW), limit ≤ 30 | 28.37 | – | – | extracted | met |
 | powerdown_current (µA), limit ≤ 10 | – | – | 0.36 | extracted | met |
-| model_step, largest step (MHz), ≤ 250 | 198 | 209 | no figure | model | error at fast in that run |
-| model_monotonic, smallest step (MHz), ≥ 0 | 122 | 125 | no figure | model | error at fast in that run |
-| model_agreement, code 8 (%), ≤ 2 | 0.18 | 0.20 | no figure | model, extracted | error at fast in that run |
-| reverse_recovery, forward over backward after a backward preset (dB), ≥ 20 | 66.9 | 56.9 | 52.7 | extracted | met |
-| amp_gain_slow, forward pair conductance (mS), ≥ 2.2 | – | 4.08 | – | extracted | met |
-| amp_direction, G_b/G_f, ≤ 0.45 | 0.33 | 0.39 | 0.26 | extracted | met |
-| amp_growth_slow, forward growth at code 0 (Np/ns), ≥ 2 | – | 2.95 | – | extracted | met |
-| amp_growth_slow_hot, the same at ss, 85 C (Np/ns), ≥ 2 | – | −0.60 | – | extracted | pending |
-| start_direction, backward over forward growth, ≤ 0.5 | −0.24 | −0.09 | −0.49 | extracted | met |
+| model_step, largest step (MHz), ≤ 250 | 195 | 204 | 182 | model | met |
+| model_monotonic, smallest step (MHz), ≥ 0 | 121 | 123 | 118 | model | met |
+| model_agreement, code 8 (%), ≤ 2 | 0.48 | 0.47 | 0.36 | model, extracted | met |
+| reverse_recovery, forward over backward after a backward preset (dB), ≥ 20 | 53.7 | 49.5 | 53.9 | extracted | met |
+| amp_gain_slow, forward pair conductance (mS), ≥ 2.2 | – | 4.61 | – | extracted | met |
+| amp_direction, G_b/G_f, ≤ 0.45 | 0.34 | 0.39 | 0.26 | extracted | met |
+| amp_growth_slow, forward growth at code 0 (Np/ns), ≥ 2 | – | 5.64 | – | extracted | met |
+| amp_growth_slow_hot, the same at ss, 85 C (Np/ns), ≥ 2 | – | 1.67 | – | extracted | pending |
+| start_direction, backward over forward growth, ≤ 0.5 | 0.08 | 0.16 | −0.06 | extracted | met |
 | buffer_supply, buffer C against vddr (fF/V), ≤ 1.5 | 0.19 | 1.20 | 0.06 | extracted | met |
 | bias_start_soft, bias_start_ramp, bias_supply (≤ 0.4 %) | 1, 1, 0.17 % | 1, 1, 0.29 % | 1, 1, 0.15 % | schematic | met |
 | detect_open_vref, detect_zero_vref, detect_en_pulse | met | met | met | schematic | met |
-| detect_trip, trip (V), ≥ 0.65 | 0.615 | 0.625 | 0.634 | schematic | pending |
-| detect_trip_mismatch, 30 samples (V), ≥ 0.65 | 0.579 to 0.693 | – | – | schematic | pending |
+| detect_trip, trip (V), ≥ 0.65 | 0.682 | 0.662 | 0.735 | schematic | met |
+| detect_trip_mismatch, 30 samples (V), ≥ 0.65 | 0.622 to 0.776 | – | – | schematic | pending |
 | detect_trip_fraction, ≤ 0.85 | 1.00 | 1.00 | 1.00 | extracted | pending |
 
-segment_code15 (signoff/segment.toml) was not reached in that run, because `.ci/run` stops at
-the first configuration that fails. The supply power of each part on the extracted segment at
-typical (`make power-split`, doc/records.rst) is 18.78 mW for the amplifiers, 6.39 for the tap
-buffers, 3.96 for the dummies and 0.58 for the rest. The amplifier rows are read from the amp
-bench, whose segment is the extracted one. The model rows come from the model bench, which
-fits the behavioural model of `rtwo/model.py` to the ring's small-signal resonances and three
-transients of the whole circuit on the extracted segment at the corner being judged, and
-compares its code 8 with the transistor run of code 8.
+The supply power of each part on the extracted segment at typical is in doc/records.rst
+(`make power-split`). The amplifier rows are read from the amp bench, whose segment is the
+extracted one. The model rows come from the model bench, which fits the behavioural model of
+`rtwo/model.py` to the ring's small-signal resonances and three transients of the whole circuit
+on the extracted segment at the corner being judged, and compares its code 8 with the
+transistor run of code 8. At ss and 85 C, outside the sign-off corners, the ring grows at
+1.67 Np/ns but settles at only 0.47 Vpp at code 0 and ready does not rise within 21.5 ns (one
+start-up run, doc/design_notes.rst).
 
 ## Layout
 
@@ -121,13 +113,12 @@ the header, bias and detector are simulated from their schematics.
 
 ## Cost
 
-The clean-clone `.ci/run` of 8ac63c9 took 1776 s on 8 cores and 204 core-minutes of user time
-(`time .ci/run`) up to its failure after signoff/rtwo.toml, over the 160 core-minutes that a
-2-core machine allows, so `ci_cpu` stands on the pending list. The model bench now runs three
-transients a corner instead of eight, which saved about 41 core-minutes against the second
-revision, but a simulated nanosecond of the ring costs about 28 % more with this revision's
-tap buffers (more rejected time points on their rail-to-rail edges), and this revision needs
-longer runs to settle.
+A whole `signoff run signoff/rtwo.toml` of this revision took 30.4 minutes on 8 cores and 215
+core-minutes of user time on this machine, with the phase bench's earlier two-run deck (about 95
+of them). The single-run phase deck took 62 core-minutes for its 30 samples, and the start-up,
+pushing, tune and model runs are shorter than in the run of 8ac63c9. The clean-clone `.ci/run`
+of this revision is recorded below once it has run; `ci_cpu` stands on the pending list until
+it is under 160 core-minutes.
 
 ## Use
 
@@ -139,7 +130,7 @@ list (`signoff/pending`).
 ```
 make             # leaf netlists from xschem, the segment's GDS and its merged extraction
 make test        # tests of the Python measurements and the model
-make demo        # frequency and taps at typical from the tune bench, about 6 minutes
+make demo        # frequency and taps at typical from the tune bench, about 4 minutes
 make startup     # start-up from power-down at typical
 make plots       # datasheet plots from the last sign-off run and the record sweep (needs matplotlib)
 make split       # pushing split into bias, buffers and ring at the three corners (design run)
@@ -164,8 +155,9 @@ The ring benches other than startup begin with en high, preset the line's common
 value it oscillates at (`benches/preset.spice`) and the rotation with a 0.2 ns burst of 14 GHz
 current into the sixteen amplifier nodes, phased as a forward wave. Both are part of the
 testbench fixture, not of the IP. Every ring bench measures only from the first pair of
-consecutive 1 ns windows whose frequencies agree within 2 MHz, prints that drift, and prints no
-figure unless the forward wave is 20 dB above the backward one. The pushing bench reads its two
+consecutive 1 ns windows whose frequencies agree within 2 MHz (the phase bench two half
+windows within 1 MHz), prints that drift, and prints no figure unless the forward wave is 20 dB
+above the backward one. The pushing bench reads its two
 runs at vdd +/- 20 mV in the same two windows, once both agree within 0.4 MHz, so that the slow
 drift common to both drops out of the difference.
 
