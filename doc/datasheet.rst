@@ -98,10 +98,8 @@ Operating conditions
 Results
 -------
 
-Every figure below comes from ``signoff run signoff/rtwo.toml`` on the working tree of the third
-revision before its commit, unless its source says otherwise. The worst tap spacing comes from
-``signoff sim signoff/rtwo.toml phase --corner tt --samples 30`` with the phase deck of that
-commit. "Extracted" means the whole circuit with the extracted segment in all eight positions of
+Every figure below comes from the clean-clone CI run of commit 7238de3 (``signoff run
+signoff/rtwo.toml``), the third revision, unless its source says otherwise. "Extracted" means the whole circuit with the extracted segment in all eight positions of
 the ring and the header, bias and detector from their schematics. "Model" means the behavioural
 model of ``rtwo/model.py``, fitted by the model bench at the same corner on the extracted
 segment. A dash is a corner at which the row is not run.
@@ -227,8 +225,8 @@ segment. A dash is a corner at which the row is not run.
 
 The rows that are missed stand on the project's pending list with their attempts
 (``signoff/pending``, ``doc/design_notes.rst``). The line swings 0.82 to 0.95 Vpp at codes 0 and
-15 at every corner, with the peaks within 0.10 to 0.21 V of the rails, so the swing follows the
-supply and sets the pushing. The detector raises ready 4 to 5 ns after the swing has crossed
+15 at every corner (tune runs of the same design), with the peaks within 0.10 to 0.21 V of the
+rails (pushing bench), so the swing follows the supply and sets the pushing. The detector raises ready 4 to 5 ns after the swing has crossed
 its trip, by which time the swing has settled. At ss and 85 C, outside the judged corners, the
 ring grows at 1.67 Np/ns but settles at only 0.47 Vpp at code 0, below the trip, so ready does
 not rise there (one start-up run).
@@ -390,17 +388,18 @@ both of the second revision (``make sweep``), which has not been made on this on
 
 .. image:: startup_slow.png
 
-Start-up from power-down at slow, code 0 (the sign-off run of the Results table, extracted
-segment, in its 21.5 ns run).
+Start-up from power-down at slow, code 0 (``signoff run signoff/rtwo.toml`` of the same design
+before its commit, which ran 21.5 ns, extracted segment).
 
 .. image:: taps.png
 
-The eight taps at typical, code 8 (the sign-off run of the Results table, extracted segment).
+The eight taps at typical, code 8 (``signoff run signoff/rtwo.toml`` of the same design before
+its commit, extracted segment).
 
 .. image:: pushing.png
 
-Pushing and theta2 at typical for banks on their stubs and at the amplifiers (the sign-off run
-of the Results table, extracted segment).
+Pushing and theta2 at typical for banks on their stubs and at the amplifiers (``signoff run
+signoff/rtwo.toml`` of the same design before its commit, extracted segment).
 
 .. image:: rtwo_seg.png
 

@@ -627,8 +627,7 @@ The supply sense that gave 184 to 253 MHz/V was taken back (see the note on the 
 ready 14.6, 20.01 and 10.8 ns, the taps good at tt and fast and 0 at slow, growth at ss, 85 C
 -0.60 Np/ns. The detector is unchanged, so its three rows stand as in the second attempt.
 
-Third revision, second attempt (``signoff run signoff/rtwo.toml`` on the working tree of this
-commit, extracted segment): the dummies unpowered, the mirror at 2.52 um, the segment 204 um,
+Third revision, second attempt (clean-clone CI run of 7238de3, extracted segment): the dummies unpowered, the mirror at 2.52 um, the segment 204 um,
 vref 0.072 V. ready 11.9, 16.4 and 9.3 ns, 8 good taps at every corner, detect_trip 0.682,
 0.662 and 0.735 Vpp, 28.37 mW, all met. Pushing 845, 857 and 699 MHz/V and 1.10 against the
 amplifier-placed banks, higher than in the first attempt because the swing now reaches within

@@ -51,11 +51,10 @@ that the dummies load the line only through the buffers' input networks and draw
 
 Every row of signoff/rtwo.toml is judged on the whole circuit with the extracted segment in all
 eight positions of the ring, and the header, bias and detector from their schematics. The table
-gives `signoff run signoff/rtwo.toml` on the working tree of this revision before its commit
-(SIGNOFF OPEN, every miss on the pending list), except phase_spacing, which comes from `signoff
-sim signoff/rtwo.toml phase --corner tt --samples 30` with the single-run phase deck that the
-commit carries (the whole run read 3.92 degrees with the earlier two-run deck). A dash is a
-corner at which the row is not run. The status is the sign-off's, and "pending" rows stand in
+gives the `signoff run signoff/rtwo.toml` of the clean-clone `.ci/run` of commit 7238de3 (SIGNOFF
+OPEN with every miss on the pending list, SIGNOFF PASS for signoff/segment.toml with
+segment_code15 at 15.15, 14.80 and 15.48 GHz, every planted fault caught). A dash is a corner
+at which the row is not run. The status is the sign-off's, and "pending" rows stand in
 signoff/pending with their reason and attempts.
 
 | Row | tt | slow | fast | Netlist | Status |
@@ -113,12 +112,11 @@ the header, bias and detector are simulated from their schematics.
 
 ## Cost
 
-A whole `signoff run signoff/rtwo.toml` of this revision took 30.4 minutes on 8 cores and 215
-core-minutes of user time on this machine, with the phase bench's earlier two-run deck (about 95
-of them). The single-run phase deck took 62 core-minutes for its 30 samples, and the start-up,
-pushing, tune and model runs are shorter than in the run of 8ac63c9. The clean-clone `.ci/run`
-of this revision is recorded below once it has run; `ci_cpu` stands on the pending list until
-it is under 160 core-minutes.
+The clean-clone `.ci/run` of 7238de3 took 1920 s on 8 cores and 207 core-minutes of user time
+(`time .ci/run`), over the 160 core-minutes that a 2-core machine allows, so `ci_cpu` stands on
+the pending list. The phase bench's 30 samples, now one run each with half-nanosecond windows,
+took 62 core-minutes in a run of their own, against about 95 with the earlier two-run deck, and
+the other ring runs are sized to this revision's settling.
 
 ## Use
 
