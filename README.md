@@ -113,8 +113,10 @@ the header, bias and detector are simulated from their schematics.
 ## Cost
 
 The clean-clone `.ci/run` of 7238de3 took 1920 s on 8 cores and 207 core-minutes of user time
-(`time .ci/run`), over the 160 core-minutes that a 2-core machine allows, so `ci_cpu` stands on
-the pending list. The phase bench's 30 samples, now one run each with half-nanosecond windows,
+(`time .ci/run`), and that of 38053de, whose changes are only in the documents, took 1516 s and
+169 core-minutes with the same figures. Both are over the 160 core-minutes that a 2-core machine
+allows, so `ci_cpu` stands on the pending list. The two runs differ by a fifth in user time on
+this shared machine. The phase bench's 30 samples, now one run each with half-nanosecond windows,
 took 62 core-minutes in a run of their own, against about 95 with the earlier two-run deck, and
 the other ring runs are sized to this revision's settling.
 
