@@ -37,7 +37,7 @@ XMNA tna 0 rtwo_mixer
 CLINE line 0 1m
 
 * SEGMENT WITH DUMMY BUFFERS
-* As the ring's odd segments: the buffers unpowered, their outputs open.
+* As the ring's odd segments: the buffers unpowered, their supply pin and outputs on vss.
 VSD supd 0 {vdd}
 RSD supd vddrd 0.2
 XBIASD vddrd vbnd vplated 0 rtwo_bias

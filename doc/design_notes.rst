@@ -470,6 +470,12 @@ in the loss bench), and no node of the dummy floats. With the outputs open, code
 still drifted by 2.35 MHz between the last two windows of a 4.5 ns tune run, and by 1.88 MHz
 with them on vss (a 2.26 um mirror in both runs).
 
+The first drawing of vbuf had a Metal3 strap on each side and the port label on one, and LVS
+found the other buffer's PMOS sources and well on a net of their own, because nothing joined
+the two straps. They are now joined on Metal2 in the gap between the bank and the buffers.
+The first schematic width of the mirror, 2.5 um, was drawn as four fingers of 0.63 um by the
+generator's grid, so both now read 2.52 um.
+
 The supply power fell from 29.71 to 25.79 mW at tt, and the local mirror's NMOS went from 1.88
 to 2.52 um (four fingers of 0.63 um), which raised the amplifiers' current by about 11 % and
 gave 28.37 mW (power bench). The lighter dummies raised the frequency by about 0.7 %, so the
