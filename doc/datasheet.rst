@@ -229,7 +229,7 @@ The rows that are missed stand on the project's pending list with their attempts
 rails (pushing bench), so the swing follows the supply and sets the pushing. The detector raises ready 4 to 5 ns after the swing has crossed
 its trip, by which time the swing has settled. At ss and 85 C, outside the judged corners, the
 ring grows at 1.67 Np/ns but settles at only 0.47 Vpp at code 0, below the trip, so ready does
-not rise there (one start-up run).
+not rise there (one start-up run on the extracted segment, amp bench for the growth).
 
 The model's pushing coefficient k_push, from code 8 at vdd +/- 20 mV, is 0.060, 0.064 and 0.048
 per volt at tt, slow and fast (837, 867 and 692 MHz/V at code 8). Its tap offsets from the

@@ -100,7 +100,7 @@ Against the rows that these figures feed at the sign-off corners:
   bench's own figure reaches 5.5 fF/V at ss_passives_bcs.
 - The detector trips between 0.64 and 0.75 Vpp, so at ff_cold_high it trips below 0.65 Vpp.
 - No start-up run is part of this target. A start-up run at the slow corner at 85 C settled at
-  0.47 Vpp at code 0 and ready did not rise (doc/design_notes.rst).
+  0.47 Vpp at code 0 and ready did not rise (extracted segment, doc/design_notes.rst).
 
 These cases stand on the pending list as ``crossings``.
 

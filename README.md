@@ -94,7 +94,7 @@ extracted one. The model rows come from the model bench, which fits the behaviou
 on the extracted segment at the corner being judged, and compares its code 8 with the
 transistor run of code 8. At ss and 85 C, outside the sign-off corners, the ring grows at
 1.67 Np/ns but settles at only 0.47 Vpp at code 0 and ready does not rise within 21.5 ns (one
-start-up run, doc/design_notes.rst).
+start-up run on the extracted segment, doc/design_notes.rst).
 
 ## Layout
 
