@@ -1,4 +1,4 @@
-RTWO tap phase spacing at code 15
+RTWO tap phase spacing
 .include netlist/rtwo_tl.spice
 .include netlist/rtwo_ring.spice
 .include netlist/rtwo_top.spice
@@ -9,7 +9,9 @@ RTWO tap phase spacing at code 15
 * tens of mV, and the phase post reads two half-nanosecond windows once they agree.
 .include benches/preset.spice
 
-xb rtwo_bench vsup={vdd} code=15
+* code 15 unless a row sets it with at
+.param code=15
+xb rtwo_bench vsup={vdd} code={code}
 
 .control
 set wr_singlescale

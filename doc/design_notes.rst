@@ -587,6 +587,48 @@ margin to the 4 degree limit is thin. The pushing runs at typical and fast settl
 1.2 ns and are 6.5 and 5.0 ns long instead of 7.0, and the start-up runs end about 2 ns after
 the corner's ready time.
 
+Tap phase spacing on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The phase row had been read on the extracted segment at code 15 alone, where it gave 3.98
+degrees. The specification sets it on the schematic, and there code 8 is the worse code. With
+the buffer of the second attempt the schematic gave 4.28 degrees at code 8 and 3.97 at code 15
+over 30 samples at tt (phase bench, ``signoff sim signoff/schematic.toml phase``), so
+signoff/schematic.toml now holds both codes on the schematic.
+
+The spread is the tap buffers' own. Eight buffers, each driven by an ideal 14 GHz sine of
+0.85 Vpp through 60 ohm into the mixer load, gave a phase sigma of 0.87 degrees a buffer over 30
+mismatch samples (a one-off deck, not kept). Taking one device at a time out of the mismatch
+showed the shares:
+
+- the replica NMOS (0.3 by 0.13 um, about 20 mV of threshold sigma), 0.50 degrees
+- the output PMOS, 0.53 degrees
+- the output NMOS, 0.40 degrees
+- the resistors and capacitors together, about 0.24 degrees
+
+The kit draws a length error of 2 nm sigma for each device whatever its width. At 0.13 um a
+PMOS 2 nm longer carries 2.2 % less current, and at 0.15 um 1.5 % (DC runs at 0.6 V of drain
+and 0.9 V of gate drive), so the output PMOS's share is its length error. The NMOS at 0.13 um
+moves by only 0.5 %.
+
+The replica NMOS is now 0.36 by 0.78 um, seven times the area at about the same current (16.6
+against 16.8 uA), and the output PMOS is 0.14 um long and 17.2 um wide, which keeps its drive.
+The one-off deck then gave 0.65 degrees a buffer. The longer PMOS adds 1.8 fF to the buffer's
+line-side capacitance (buf bench at tt, 28.6 against 26.9 fF), which moved code 15 at slow from
+14.80 to 14.76 GHz (tune bench, extracted segment). Supply power at tt rose from 28.37 to 28.49
+mW (power bench).
+
+Three other changes were tried in the one-off deck and not kept:
+
+- A PMOS gate biased from the output average alone, without the replica, gave 0.62 degrees,
+  but its line-side capacitance moved by 1.8 fF/V against vddr at tt and 2.4 at slow, over the
+  1.5 fF/V of the buffer_supply row, and the tap reached only 0.88 V at slow.
+- A 0.15 um PMOS, with the wider resistors below, gave 0.59 degrees, with 3.5 fF more
+  line-side capacitance a buffer, which would take about 80 MHz off code 15 at slow.
+- Resistors twice as wide took 0.03 degrees off and added 1.2 fF.
+
+With both changes kept, the phase bench over 30 samples at tt gives 3.16 degrees at code 8 and
+2.90 at code 15 on the schematic, and 3.15 at code 15 on the extracted segment.
+
 Recorded attempts on open rows
 ------------------------------
 

@@ -310,3 +310,8 @@ Findings of the review of the drawn second revision
      - serious
      - No amplitude loop.
      - ``pushing``
+   * - Phase spacing judged off the schematic
+     - Schematic, tt, code 8: 4.28 degrees at 3 sigma.
+     - serious
+     - Replica NMOS 0.36 by 0.78 um, output PMOS 0.14 um long. Both codes held on the schematic.
+     - ``phase_spacing_schematic``

@@ -39,9 +39,11 @@ set buf(rp1_l) 5.0                        ;# replica to the PMOS gate
 set buf(rp2_l) 9.5                        ;# output to the PMOS gate
 set buf(wn) 7.2
 set buf(nfn) 8
-set buf(wp) 16.0
+set buf(wp) 17.2
+set buf(lp) 0.14                          ;# 0.13 um spread the taps' phase
 set buf(nfp) 8
-set buf(rep_wn) 0.3
+set buf(rep_wn) 0.36
+set buf(rep_ln) 0.78                      ;# its offset sets the PMOS bias
 set buf(rep_wp) 0.26
 set buf(x) 10.0
 
@@ -115,12 +117,12 @@ proc label_port {name layer x1 y1 x2 y2} {
 # Metal2 short. Drains take the even strips, or the odd (inner) ones where the drain
 # capacitance matters.
 
-proc mos {type name x y wf nf {inner 0}} {
+proc mos {type name x y wf nf {inner 0} {l 0.13}} {
     global side
     set cover [expr {$wf >= 1.5 ? -40 : 100}]
     set vias [expr {$inner ? "viasrc $cover viadrn 0" : "viasrc 0 viadrn $cover"}]
     box values 0 0 0 0
-    magic::gencell sg13g2::$type $name w $wf l 0.13 nf $nf guard 0 topc 0 botc 1 \
+    magic::gencell sg13g2::$type $name w $wf l $l nf $nf guard 0 topc 0 botc 1 \
         conn_gates 1 viagate 0 {*}$vias
     select cell $name
     lassign [box values] x1 y1 x2 y2
@@ -132,28 +134,28 @@ proc mos {type name x y wf nf {inner 0}} {
     }
 }
 
-proc strip {x nf i} {
+proc strip {x nf i {l 0.13}} {
     global side
-    return [expr {$x + $side * ($i - $nf / 2.0) * 0.51}]
+    return [expr {$x + $side * ($i - $nf / 2.0) * ($l + 0.38)}]
 }
 
 # drains up to a Metal2 bar at ybar. Wide fingers carry Metal2 only on their upper part,
 # because Metal2 along the whole finger adds plate capacitance to the bank.
-proc drains {x y wf nf ybar {inner 0}} {
+proc drains {x y wf nf ybar {inner 0} {l 0.13}} {
     for {set i $inner} {$i <= $nf} {incr i 2} {
-        set xs [strip $x $nf $i]
+        set xs [strip $x $nf $i $l]
         set bottom [expr {max($y, $y + $wf / 2.0 - 0.3)}]
         rect metal2 [expr {$xs - 0.1}] $bottom [expr {$xs + 0.1}] [expr {$ybar + 0.4}]
     }
-    set first [strip $x $nf $inner]
-    set last [strip $x $nf [expr {$nf - ($nf + $inner) % 2}]]
+    set first [strip $x $nf $inner $l]
+    set last [strip $x $nf [expr {$nf - ($nf + $inner) % 2}] $l]
     rect metal2 [expr {$first - 0.1 * $::side}] $ybar [expr {$last + 0.1 * $::side}] [expr {$ybar + 0.4}]
 }
 
 # sources up into the tap rail at ytap
-proc sources {x y wf nf ytap {inner 0}} {
+proc sources {x y wf nf ytap {inner 0} {l 0.13}} {
     for {set i [expr {1 - $inner}]} {$i <= $nf} {incr i 2} {
-        set xs [strip $x $nf $i]
+        set xs [strip $x $nf $i $l]
         rect metal1 [expr {$xs - 0.13}] $y [expr {$xs + 0.13}] [expr {$ytap + 0.25}]
     }
 }
@@ -161,8 +163,8 @@ proc sources {x y wf nf ytap {inner 0}} {
 # gate via below finger k, far enough down to clear the drain Metal2; returns its centre.
 # Below a narrow finger the contacts' Metal1 overhangs the diffusion, so the pad keeps 0.31
 # from the finger's centre.
-proc gate {x y wf nf {k 0}} {
-    set xg [strip $x $nf [expr {$k + 0.5}]]
+proc gate {x y wf nf {k 0} {l 0.13}} {
+    set xg [strip $x $nf [expr {$k + 0.5}] $l]
     set top [expr {$y - max($wf / 2.0 + 0.14, 0.31)}]
     rect metal1 [expr {$xg - 0.2}] [expr {$top - 0.6}] [expr {$xg + 0.2}] $top
     set yg [expr {$top - 0.4}]
@@ -171,15 +173,15 @@ proc gate {x y wf nf {k 0}} {
 }
 
 # Metal1 on the drain of a one-finger device too narrow for the minimum Metal1 area
-proc narrow {x y} {
-    set xs [strip $x 1 0]
+proc narrow {x y {l 0.13}} {
+    set xs [strip $x 1 0 $l]
     rect metal1 [expr {$xs - 0.13}] [expr {$y - 0.1}] [expr {$xs + 0.13}] [expr {$y + 0.35}]
 }
 
 # gate vias every few fingers, each dropped on Metal2 to a bus at ybus
-proc gates {x y wf nf every ybus} {
+proc gates {x y wf nf every ybus {l 0.13}} {
     for {set k 0} {$k < $nf} {incr k $every} {
-        lassign [gate $x $y $wf $nf $k] xg yg
+        lassign [gate $x $y $wf $nf $k $l] xg yg
         rect metal2 [expr {$xg - 0.13}] $ybus [expr {$xg + 0.13}] $yg
     }
 }
@@ -555,6 +557,10 @@ proc buffer {yb} {
     set wp [snap [expr {$buf(wp) / $nfp}]]
     set wrn $buf(rep_wn)
     set wrp $buf(rep_wp)
+    set lp $buf(lp)
+    set lrn $buf(rep_ln)
+    set hp [expr {($lp + 0.38) / 2.0}]
+    set hrn [expr {($lrn + 0.38) / 2.0}]
     set half [expr {$buf(cin) / 2.0}]
     set rcn [expr {$buf(rn_l) / 2.0 + 0.28}]
     set rc1 [expr {$buf(rp1_l) / 2.0 + 0.28}]
@@ -564,10 +570,10 @@ proc buffer {yb} {
     set xrep $bx
     set xm0 [expr {$xrep + 1.3}]
     set xn [expr {$xm0 + $nfn * 0.255}]
-    set xp [expr {$xm0 + $nfp * 0.255}]
+    set xp [expr {$xm0 + $nfp * $hp}]
     set xl [expr {$xrep - 0.255 - 0.3}]
     set xnr [expr {$xn + $nfn * 0.255 + 0.3}]
-    set xpr [expr {$xp + $nfp * 0.255 + 0.3}]
+    set xpr [expr {$xp + $nfp * $hp + 0.3}]
     set xr1 [expr {max($xnr, $xpr) + 1.4}]
     set xr2 [expr {$xr1 + 1.3}]
     set xo [expr {$xr2 + 1.6}]
@@ -592,18 +598,19 @@ proc buffer {yb} {
     sources [sx $xn] $yn $wn $nfn $yntap 1
     drains [sx $xn] $yn $wn $nfn $yndb 1
     gates [sx $xn] $yn $wn $nfn 2 $yb
-    mos sg13_lv_nmos xmrn$tag [sx $xrep] $yn $wrn 1
-    sources [sx $xrep] $yn $wrn 1 $yntap
-    drains [sx $xrep] $yn $wrn 1 $yndb
-    narrow [sx $xrep] $yn
+    mos sg13_lv_nmos xmrn$tag [sx $xrep] $yn $wrn 1 0 $lrn
+    sources [sx $xrep] $yn $wrn 1 $yntap 0 $lrn
+    drains [sx $xrep] $yn $wrn 1 $yndb 0 $lrn
+    narrow [sx $xrep] $yn $lrn
+    mrect metal2 [expr {$xrep - $hrn - 0.1}] $yndb [expr {$xrep - 0.255 + 0.2}] [expr {$yndb + 0.4}]
     tap p [sx $xl] [sx $xnr] $yntap [sx $xl] [sx $::strap(vss)]
     set ::buf(vss_rail) $yntap
 
     # PMOS row: the output PMOS on the gp bus, the replica diode
-    mos sg13_lv_pmos xmbp$tag [sx $xp] $yp $wp $nfp 1
-    sources [sx $xp] $yp $wp $nfp $yptap 1
-    drains [sx $xp] $yp $wp $nfp $ypdb 1
-    gates [sx $xp] $yp $wp $nfp 2 $yi
+    mos sg13_lv_pmos xmbp$tag [sx $xp] $yp $wp $nfp 1 $lp
+    sources [sx $xp] $yp $wp $nfp $yptap 1 $lp
+    drains [sx $xp] $yp $wp $nfp $ypdb 1 $lp
+    gates [sx $xp] $yp $wp $nfp 2 $yi $lp
     mos sg13_lv_pmos xmrp$tag [sx $xrep] $yp $wrp 1
     sources [sx $xrep] $yp $wrp 1 $yptap
     drains [sx $xrep] $yp $wrp 1 $ypdb
@@ -619,7 +626,7 @@ proc buffer {yb} {
         via via2 $xs [expr {$ypdb + 0.2}]
         rect metal3 [expr {$xs - 0.1}] [expr {$yndb + 0.2}] [expr {$xs + 0.1}] [expr {$ypdb + 0.2}]
     }
-    mrect metal2 [expr {$xp + (1 - $nfp / 2.0) * 0.51}] $ypdb [expr {$xo + 0.13}] [expr {$ypdb + 0.4}]
+    mrect metal2 [expr {$xp + (1 - $nfp / 2.0) * 2 * $hp}] $ypdb [expr {$xo + 0.13}] [expr {$ypdb + 0.4}]
     mrect metal2 [expr {$xo - 0.13}] $ypdb [expr {$xo + 0.13}] [expr {$yout + 0.18}]
     mrect metal2 [expr {$xr2 - 0.18}] [expr {$yout - 0.18}] [expr {$xo + 0.13}] [expr {$yout + 0.18}]
     label_port t$tag metal2 [sx [expr {$xpr - 0.3}]] $ypdb [sx [expr {$xpr + 0.3}]] [expr {$ypdb + 0.4}]
@@ -642,7 +649,7 @@ proc buffer {yb} {
 
     # vbn from the centre to the replica's gate and on between the rows to Rn's top
     set ::buf(vbn) $yvbn
-    lassign [gate [sx $xrep] $yn $wrn 1] xgn ygn
+    lassign [gate [sx $xrep] $yn $wrn 1 0 $lrn] xgn ygn
     set xv [expr {$xrep + 0.6}]
     mrect metal2 0 [expr {$yvbn - 0.15}] [expr {$xr2 + 0.18}] [expr {$yvbn + 0.15}]
     mrect metal2 [expr {$xv - 0.13}] [expr {$ygn - 0.13}] [expr {$xv + 0.13}] $yvbn

@@ -14,7 +14,7 @@ gate takes that node directly, which makes it a diode at DC on the Moebius line 
 common mode near half of vddr. The PMOS gate takes it through cap_cmim and is biased from a local
 mirror of a supply-independent constant-gm reference. The tap buffers take the line on
 AC-coupled gates, so their line-side capacitance does not follow the supply, and their PMOS
-gate is biased from a local replica. The bank's off plates sit on a level from rtwo_bias
+gate is biased from a local replica, long enough that its offset does not spread the taps' phases. The bank's off plates sit on a level from rtwo_bias
 (vplate) that does not follow the supply either. The buffers have their own supply pin (vbuf):
 the tap segments take it from vddr, and the dummy segments leave their buffers unpowered, so
 that the dummies load the line only through the buffers' input networks and draw no power.
@@ -148,8 +148,10 @@ them. doc/datasheet.rst is the datasheet.
 
 `signoff run signoff/rtwo.toml` runs every bench at the typical, slow and fast corners, and the
 phase and trip benches over 30 mismatch samples. `signoff run signoff/segment.toml` checks the
-drawn segment. `.ci/run` installs what it uses, builds from source, runs the tests and both
-sign-off configurations, and prints the pending list.
+drawn segment. `signoff run signoff/schematic.toml` holds the phase spacing on the schematic at
+typical, where the specification sets it, at codes 8 and 15 over 30 mismatch samples each.
+`.ci/run` installs what it uses, builds from source, runs the tests and the three sign-off
+configurations, and prints the pending list.
 
 The ring benches other than startup begin with en high, preset the line's common mode to the
 value it oscillates at (`benches/preset.spice`) and the rotation with a 0.2 ns burst of 14 GHz
