@@ -98,8 +98,9 @@ Operating conditions
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit 7238de3 (``signoff run
-signoff/rtwo.toml``), the third revision, unless its source says otherwise. "Extracted" means the whole circuit with the extracted segment in all eight positions of
+Every figure below comes from the clean-clone CI run of commit 4dbc72f (``signoff run
+signoff/rtwo.toml``, and ``signoff run signoff/schematic.toml`` for the row on the schematic),
+the third revision, unless its source says otherwise. "Extracted" means the whole circuit with the extracted segment in all eight positions of
 the ring and the header, bias and detector from their schematics. "Model" means the behavioural
 model of ``rtwo/model.py``, fitted by the model bench at the same corner on the extracted
 segment. A dash is a corner at which the row is not run.
@@ -115,51 +116,57 @@ segment. A dash is a corner at which the row is not run.
      - Source
      - Status
    * - Frequency at code 0 (at most 13.3 GHz)
-     - 12.75
-     - 12.33
-     - 13.21
+     - 12.72
+     - 12.30
+     - 13.18
      - extracted
      - met
    * - Frequency at code 15 (at least 14.7 GHz)
-     - 15.15
-     - 14.80
-     - 15.48
+     - 15.11
+     - 14.76
+     - 15.44
      - extracted
      - met
    * - Step from code 7 to code 8 (1 to 250 MHz)
-     - 164
-     - 168
-     - 157
+     - 163
+     - 167
+     - 156
      - extracted
      - met
-   * - Worst tap spacing error, 3 sigma of 30 mismatch samples (at most 4 degrees)
-     - 3.98
+   * - Worst tap spacing error at code 15, 3 sigma of 30 mismatch samples (at most 4 degrees)
+     - 3.15
      - –
      - –
      - extracted
+     - met
+   * - The same on the schematic at codes 8 and 15
+     - 3.16, 2.90
+     - –
+     - –
+     - schematic
      - met
    * - Pushing at code 8 (at most 400 MHz/V)
-     - 845
-     - 857
-     - 699
+     - 837
+     - 831
+     - 712
      - extracted
      - missed
    * - Pushing over that of amplifier-placed banks (at most 0.7)
-     - 1.10
+     - 1.13
      - –
      - –
      - extracted
      - missed
    * - en to ready from power-down (at most 20 ns)
      - 11.9
-     - 16.4
+     - 16.5
      - 9.3
      - extracted
      - met
    * - Least swing at any ring node after ready (at least 0.6 Vpp)
-     - 0.870
-     - 0.804
-     - 0.889
+     - 0.868
+     - 0.801
+     - 0.888
      - extracted
      - met
    * - Taps toggling rail to rail at 45 +/- 22.5 degrees (8)
@@ -169,7 +176,7 @@ segment. A dash is a corner at which the row is not run.
      - extracted
      - met
    * - Supply power at code 8 (at most 30 mW)
-     - 28.37
+     - 28.49
      - –
      - –
      - extracted
@@ -181,27 +188,27 @@ segment. A dash is a corner at which the row is not run.
      - extracted
      - met
    * - Largest step of the 16-code table (at most 250 MHz)
-     - 195
-     - 204
-     - 182
+     - 194
+     - 203
+     - 181
      - model
      - met
    * - Smallest step of the 16-code table (above 0)
-     - 121
-     - 123
-     - 118
+     - 120
+     - 122
+     - 117
      - model
      - met
    * - Model against transistors at code 8 (at most 2 %)
-     - 0.48
      - 0.47
-     - 0.36
+     - 0.50
+     - 0.35
      - model and extracted
      - met
    * - Forward over backward wave after a backward preset (at least 20 dB)
      - 53.7
-     - 49.5
-     - 53.9
+     - 49.4
+     - 53.8
      - extracted
      - met
    * - Detector trip, single-ended swing (at least 0.65 Vpp)
@@ -228,12 +235,12 @@ The rows that are missed stand on the project's pending list with their attempts
 15 at every corner (tune runs of the same design), with the peaks within 0.10 to 0.21 V of the
 rails (pushing bench), so the swing follows the supply and sets the pushing. The detector raises ready 4 to 5 ns after the swing has crossed
 its trip, by which time the swing has settled. At ss and 85 C, outside the judged corners, the
-ring grows at 1.67 Np/ns but settles at only 0.47 Vpp at code 0, below the trip, so ready does
-not rise there (one start-up run on the extracted segment, amp bench for the growth).
+ring grows at 1.67 Np/ns but settles at only 0.48 Vpp at code 0, below the trip, so ready does
+not rise there (one start-up run of 18.5 ns on the extracted segment, amp bench for the growth).
 
-The model's pushing coefficient k_push, from code 8 at vdd +/- 20 mV, is 0.060, 0.064 and 0.048
-per volt at tt, slow and fast (837, 867 and 692 MHz/V at code 8). Its tap offsets from the
-nominal k x 45 degrees are at most 0.36 degrees at every corner, without mismatch.
+The model's pushing coefficient k_push, from code 8 at vdd and vdd + 20 mV, is 0.059, 0.062
+and 0.049 per volt at tt, slow and fast (827, 843 and 697 MHz/V at code 8). Its tap offsets from
+the nominal k x 45 degrees are at most 0.39 degrees at every corner, without mismatch.
 
 Tuning table
 ------------
@@ -241,7 +248,7 @@ Tuning table
 Frequency in GHz of every code at the corner's supply, from the model fitted by the model bench
 on the extracted segment (the ring's small-signal resonances at codes 15, 14, 13, 11 and 7,
 and transient runs of code 15 and of code 8 at vdd and vdd + 20 mV). Code 8 is compared with a
-transistor run of code 8 at each corner (13.873, 13.478 and 14.289 GHz).
+transistor run of code 8 at each corner (13.841, 13.447 and 14.259 GHz).
 
 .. list-table::
    :header-rows: 1
@@ -252,69 +259,69 @@ transistor run of code 8 at each corner (13.873, 13.478 and 14.289 GHz).
      - slow
      - fast
    * - 0
-     - 12.858
-     - 12.435
-     - 13.304
+     - 12.834
+     - 12.413
+     - 13.279
    * - 1
-     - 12.982
-     - 12.560
-     - 13.423
+     - 12.956
+     - 12.538
+     - 13.398
    * - 2
-     - 13.103
-     - 12.683
-     - 13.541
+     - 13.077
+     - 12.661
+     - 13.514
    * - 3
-     - 13.234
-     - 12.817
-     - 13.666
+     - 13.207
+     - 12.793
+     - 13.639
    * - 4
-     - 13.368
-     - 12.953
-     - 13.796
+     - 13.340
+     - 12.929
+     - 13.768
    * - 5
-     - 13.506
-     - 13.095
-     - 13.929
+     - 13.478
+     - 13.070
+     - 13.900
    * - 6
-     - 13.643
-     - 13.235
-     - 14.060
+     - 13.613
+     - 13.209
+     - 14.031
    * - 7
-     - 13.791
-     - 13.387
-     - 14.201
+     - 13.760
+     - 13.360
+     - 14.171
    * - 8
-     - 13.939
-     - 13.542
-     - 14.340
+     - 13.907
+     - 13.514
+     - 14.309
    * - 9
-     - 14.096
-     - 13.704
-     - 14.490
+     - 14.063
+     - 13.675
+     - 14.458
    * - 10
-     - 14.252
-     - 13.864
-     - 14.638
+     - 14.217
+     - 13.834
+     - 14.605
    * - 11
-     - 14.420
-     - 14.039
-     - 14.797
+     - 14.385
+     - 14.008
+     - 14.763
    * - 12
-     - 14.594
-     - 14.219
-     - 14.962
+     - 14.557
+     - 14.187
+     - 14.926
    * - 13
-     - 14.775
-     - 14.408
-     - 15.132
+     - 14.737
+     - 14.374
+     - 15.095
    * - 14
-     - 14.955
-     - 14.594
-     - 15.301
+     - 14.915
+     - 14.559
+     - 15.263
    * - 15
-     - 15.150
-     - 14.799
-     - 15.483
+     - 15.109
+     - 14.762
+     - 15.444
 
 The fitted bank capacitance per conductor and segment at typical is 213.9 fF fixed, and 5.62,
 10.99, 22.19 and 44.24 fF for bits 0 to 3, with the line model's 79.6 pH of differential
@@ -388,18 +395,17 @@ both of the second revision (``make sweep``), which has not been made on this on
 
 .. image:: startup_slow.png
 
-Start-up from power-down at slow, code 0 (``signoff run signoff/rtwo.toml`` of the same design
-before its commit, which ran 21.5 ns, extracted segment).
+Start-up from power-down at slow, code 0 (``signoff run signoff/rtwo.toml`` of the clean-clone CI
+run of 4dbc72f, extracted segment).
 
 .. image:: taps.png
 
-The eight taps at typical, code 8 (``signoff run signoff/rtwo.toml`` of the same design before
-its commit, extracted segment).
+The eight taps at typical, code 8 (the same run, extracted segment).
 
 .. image:: pushing.png
 
-Pushing and theta2 at typical for banks on their stubs and at the amplifiers (``signoff run
-signoff/rtwo.toml`` of the same design before its commit, extracted segment).
+Pushing and theta2 at typical for banks on their stubs and at the amplifiers (the same run,
+extracted segment).
 
 .. image:: rtwo_seg.png
 

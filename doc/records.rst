@@ -380,7 +380,8 @@ the segment,
 and runs the power bench's condition at tt, code 8 (``rtwo.powersplit``). Each part's power is
 its mean current in the settled window times the mean supply at the IP's pin. The tap buffers'
 supply is their own pin vbuf, which the tap segments take from vddr and the dummy segments from
-vss. Extracted segment, third revision with unpowered dummies, run made with ``make power-split``:
+vss. Extracted segment, third revision with unpowered dummies and the tap buffer of 4dbc72f, run
+made with ``make power-split``:
 
 .. list-table::
    :header-rows: 1
@@ -389,10 +390,10 @@ vss. Extracted segment, third revision with unpowered dummies, run made with ``m
      - Power (mW)
      - Budget (mW)
    * - amplifiers, eight
-     - 21.32
+     - 21.34
      - 17
    * - tap buffers, segments 0, 2, 4 and 6
-     - 6.49
+     - 6.56
      - 7
    * - dummy buffers, segments 1, 3, 5 and 7
      - 0.00
@@ -401,13 +402,13 @@ vss. Extracted segment, third revision with unpowered dummies, run made with ``m
      - 0.00
      - (in the rest)
    * - rest (bias, detector, header, level)
-     - 0.57
+     - 0.59
      - 1
    * - total at the supply pin
-     - 28.37
+     - 28.49
      - 28.5 (specification 30)
 
 The amplifiers take 4.3 mW over their share of the budget, which the dummies' 3 mW, the other
-parts' margins and the 0.5 mW that the shares leave of the total pay for. With the dummies powered and the 1.88 um mirror the same run gave
+parts' margins and the 0.5 mW that the shares leave of the total pay for. With the dummies powered and the 1.88 um mirror the same bench gave
 18.78, 6.39, 3.96 and 0.58 mW, 29.71 mW in all.
 

@@ -51,36 +51,39 @@ that the dummies load the line only through the buffers' input networks and draw
 
 Every row of signoff/rtwo.toml is judged on the whole circuit with the extracted segment in all
 eight positions of the ring, and the header, bias and detector from their schematics. The table
-gives the `signoff run signoff/rtwo.toml` of the clean-clone `.ci/run` of commit 7238de3 (SIGNOFF
+gives the `signoff run signoff/rtwo.toml` of the clean-clone `.ci/run` of commit 4dbc72f (SIGNOFF
 OPEN with every miss on the pending list, SIGNOFF PASS for signoff/segment.toml with
-segment_code15 at 15.15, 14.80 and 15.48 GHz, every planted fault caught). A dash is a corner
+segment_code15 at 15.11, 14.76 and 15.44 GHz, every planted fault caught). The row
+phase_spacing_schematic is the `signoff run signoff/schematic.toml` of the same run (SIGNOFF
+PASS), with the segment from its schematic. A dash is a corner
 at which the row is not run. The status is the sign-off's, and "pending" rows stand in
 signoff/pending with their reason and attempts.
 
 | Row | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|
-| tune_code0, f at code 0 (GHz), limit ≤ 13.3 | 12.75 | 12.33 | 13.21 | extracted | met |
-| tune_code15, f at code 15 (GHz), limit ≥ 14.7 | 15.15 | 14.80 | 15.48 | extracted | met |
-| tune_step78, f8 − f7 (MHz), limit 1 to 250 | 164 | 168 | 157 | extracted | met |
-| phase_spacing, worst spacing, mean + 3σ of 30 samples (deg), limit ≤ 4 | 3.98 | – | – | extracted | met |
-| pushing at code 8 (MHz/V), limit ≤ 400 | 845 | 857 | 699 | extracted | pending |
-| pushing_vs_amp, limit ≤ 0.7 (stretch 0.5) | 1.10 | – | – | extracted | pending |
-| ready_time, en to ready (ns), limit ≤ 20 | 11.90 | 16.40 | 9.31 | extracted | met |
-| ready_swing, least node swing after ready (V), limit ≥ 0.6 | 0.870 | 0.804 | 0.889 | extracted | met |
+| tune_code0, f at code 0 (GHz), limit ≤ 13.3 | 12.72 | 12.30 | 13.18 | extracted | met |
+| tune_code15, f at code 15 (GHz), limit ≥ 14.7 | 15.11 | 14.76 | 15.44 | extracted | met |
+| tune_step78, f8 − f7 (MHz), limit 1 to 250 | 163 | 167 | 156 | extracted | met |
+| phase_spacing, worst spacing at code 15, mean + 3σ of 30 samples (deg), limit ≤ 4 | 3.15 | – | – | extracted | met |
+| phase_spacing_schematic, the same at codes 8 and 15 (deg), limit ≤ 4 | 3.16, 2.90 | – | – | schematic | met |
+| pushing at code 8 (MHz/V), limit ≤ 400 | 837 | 831 | 712 | extracted | pending |
+| pushing_vs_amp, limit ≤ 0.7 (stretch 0.5) | 1.13 | – | – | extracted | pending |
+| ready_time, en to ready (ns), limit ≤ 20 | 11.94 | 16.47 | 9.30 | extracted | met |
+| ready_swing, least node swing after ready (V), limit ≥ 0.6 | 0.868 | 0.801 | 0.888 | extracted | met |
 | main_typical, good taps, limit 8 | 8 | – | – | extracted | met |
 | main_corners, good taps, limit 8 | 8 | 8 | 8 | extracted | met |
-| supply_power (mW), limit ≤ 30 | 28.37 | – | – | extracted | met |
+| supply_power (mW), limit ≤ 30 | 28.49 | – | – | extracted | met |
 | powerdown_current (µA), limit ≤ 10 | – | – | 0.36 | extracted | met |
-| model_step, largest step (MHz), ≤ 250 | 195 | 204 | 182 | model | met |
-| model_monotonic, smallest step (MHz), ≥ 0 | 121 | 123 | 118 | model | met |
-| model_agreement, code 8 (%), ≤ 2 | 0.48 | 0.47 | 0.36 | model, extracted | met |
-| reverse_recovery, forward over backward after a backward preset (dB), ≥ 20 | 53.7 | 49.5 | 53.9 | extracted | met |
+| model_step, largest step (MHz), ≤ 250 | 194 | 203 | 181 | model | met |
+| model_monotonic, smallest step (MHz), ≥ 0 | 120 | 122 | 117 | model | met |
+| model_agreement, code 8 (%), ≤ 2 | 0.47 | 0.50 | 0.35 | model, extracted | met |
+| reverse_recovery, forward over backward after a backward preset (dB), ≥ 20 | 53.7 | 49.4 | 53.8 | extracted | met |
 | amp_gain_slow, forward pair conductance (mS), ≥ 2.2 | – | 4.61 | – | extracted | met |
 | amp_direction, G_b/G_f, ≤ 0.45 | 0.34 | 0.39 | 0.26 | extracted | met |
-| amp_growth_slow, forward growth at code 0 (Np/ns), ≥ 2 | – | 5.64 | – | extracted | met |
+| amp_growth_slow, forward growth at code 0 (Np/ns), ≥ 2 | – | 5.62 | – | extracted | met |
 | amp_growth_slow_hot, the same at ss, 85 C (Np/ns), ≥ 2 | – | 1.67 | – | extracted | pending |
-| start_direction, backward over forward growth, ≤ 0.5 | 0.08 | 0.16 | −0.06 | extracted | met |
-| buffer_supply, buffer C against vddr (fF/V), ≤ 1.5 | 0.19 | 1.20 | 0.06 | extracted | met |
+| start_direction, backward over forward growth, ≤ 0.5 | 0.08 | 0.17 | −0.06 | extracted | met |
+| buffer_supply, buffer C against vddr (fF/V), ≤ 1.5 | 0.22 | 0.85 | 0.17 | extracted | met |
 | bias_start_soft, bias_start_ramp, bias_supply (≤ 0.4 %) | 1, 1, 0.17 % | 1, 1, 0.29 % | 1, 1, 0.15 % | schematic | met |
 | detect_open_vref, detect_zero_vref, detect_en_pulse | met | met | met | schematic | met |
 | detect_trip, trip (V), ≥ 0.65 | 0.682 | 0.662 | 0.735 | schematic | met |
@@ -93,8 +96,9 @@ extracted one. The model rows come from the model bench, which fits the behaviou
 `rtwo/model.py` to the ring's small-signal resonances and three transients of the whole circuit
 on the extracted segment at the corner being judged, and compares its code 8 with the
 transistor run of code 8. At ss and 85 C, outside the sign-off corners, the ring grows at
-1.67 Np/ns but settles at only 0.47 Vpp at code 0 and ready does not rise within 21.5 ns (one
-start-up run on the extracted segment, doc/design_notes.rst).
+1.67 Np/ns but settles at only 0.48 Vpp at code 0 and ready does not rise within the 18.5 ns of
+the run (one start-up run of 4dbc72f on the extracted segment, `signoff sim signoff/rtwo.toml
+startup --corner slow --at temp=85`).
 
 ## Layout
 
@@ -107,18 +111,18 @@ its own switch, and two identical buffers. The line and stub sections stay outsi
 LVS. Magic's extraction gives one device a finger; `layout/merge_fingers.py` merges parallel
 fingers into one device each, keeping every parasitic capacitor, and the sign-off simulates that
 netlist (`extracted` in the configuration, which signoff checks against the schematic and against
-Magic's capacitance). Both configurations place that netlist in all eight segments of the ring;
-the header, bias and detector are simulated from their schematics.
+Magic's capacitance). signoff/rtwo.toml and signoff/segment.toml place that netlist in all eight
+segments of the ring, and signoff/schematic.toml the segment's schematic. The header, bias and
+detector are simulated from their schematics.
 
 ## Cost
 
-The clean-clone `.ci/run` of 7238de3 took 1920 s on 8 cores and 207 core-minutes of user time
-(`time .ci/run`), and that of 38053de, whose changes are only in the documents, took 1516 s and
-169 core-minutes with the same figures. Both are over the 160 core-minutes that a 2-core machine
-allows, so `ci_cpu` stands on the pending list. The two runs differ by a fifth in user time on
-this shared machine. The phase bench's 30 samples, now one run each with half-nanosecond windows,
-took 62 core-minutes in a run of their own, against about 95 with the earlier two-run deck, and
-the other ring runs are sized to this revision's settling.
+The clean-clone `.ci/run` of 4dbc72f took 1884 s on 8 cores and 212 core-minutes of user time
+(`time .ci/run`), over the 160 core-minutes that a 2-core machine allows, so `ci_cpu` stands on
+the pending list. Runs of the same work have differed by a fifth in user time on this shared
+machine. The phase bench's 30 samples on the extracted segment take about 62 core-minutes, and
+signoff/schematic.toml adds 60 phase runs on the schematic, about 52 core-minutes (about 52 s
+each in a run of their own).
 
 ## Use
 
