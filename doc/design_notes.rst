@@ -350,7 +350,8 @@ about that much. This stands on the pending list as a tool row. With the unpower
 the 2.52 um mirror the same check reads 4.11 against 6.54 nepers per ns, 12.20 against 13.12 GHz
 at code 0 and 14.09 against 15.58 GHz at code 15 (one-off amp bench runs), so with the kit's
 full gate charge the small-signal frequency at code 15 already lies below the 14.7 GHz of the
-row at tt.
+row at tt. With the tap buffer of 4dbc72f it reads 4.11 against 6.52 nepers per ns, 12.18
+against 13.09 GHz and 14.05 against 15.54 GHz.
 
 Amplitude through the PMOS in triode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -611,7 +612,8 @@ and 0.9 V of gate drive), so the output PMOS's share is its length error. The NM
 moves by only 0.5 %.
 
 The replica NMOS is now 0.36 by 0.78 um, seven times the area at about the same current (16.6
-against 16.8 uA), and the output PMOS is 0.14 um long and 17.2 um wide, which keeps its drive.
+against 16.8 uA; at 0.40 um wide it drew 18.3 uA and the ring 28.50 mW at tt, at the 28.5 mW
+budget), and the output PMOS is 0.14 um long and 17.2 um wide, which keeps its drive.
 The one-off deck then gave 0.65 degrees a buffer. The longer PMOS adds 1.8 fF to the buffer's
 line-side capacitance (buf bench at tt, 28.6 against 26.9 fF), which moved code 15 at slow from
 14.80 to 14.76 GHz (tune bench, extracted segment). Supply power at tt rose from 28.37 to 28.49

@@ -134,9 +134,14 @@ proc mos {type name x y wf nf {inner 0} {l 0.13}} {
     }
 }
 
+# finger pitch of the kit's generator: the gate and one contacted strip
+proc pitch {{l 0.13}} {
+    return [expr {$l + 0.38}]
+}
+
 proc strip {x nf i {l 0.13}} {
     global side
-    return [expr {$x + $side * ($i - $nf / 2.0) * ($l + 0.38)}]
+    return [expr {$x + $side * ($i - $nf / 2.0) * [pitch $l]}]
 }
 
 # drains up to a Metal2 bar at ybar. Wide fingers carry Metal2 only on their upper part,
@@ -559,8 +564,8 @@ proc buffer {yb} {
     set wrp $buf(rep_wp)
     set lp $buf(lp)
     set lrn $buf(rep_ln)
-    set hp [expr {($lp + 0.38) / 2.0}]
-    set hrn [expr {($lrn + 0.38) / 2.0}]
+    set hp [expr {[pitch $lp] / 2.0}]
+    set hrn [expr {[pitch $lrn] / 2.0}]
     set half [expr {$buf(cin) / 2.0}]
     set rcn [expr {$buf(rn_l) / 2.0 + 0.28}]
     set rc1 [expr {$buf(rp1_l) / 2.0 + 0.28}]
