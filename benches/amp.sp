@@ -20,8 +20,8 @@ VPA pa linea 0 ac 0.5
 VNA na linea 0 ac 0.5 180
 VUPA upa linea 0 ac 0.5 {sense*45}
 VUNA una linea 0 ac 0.5 {sense*45+180}
-XRPA upa spa 0 rtwo_route len=408
-XRNA una sna 0 rtwo_route len=408
+XRPA upa spa 0 rtwo_route len=390
+XRNA una sna 0 rtwo_route len=390
 VKPA kpa linea 0
 VKNA kna linea 0
 VBPA bpa linea 0

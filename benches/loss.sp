@@ -1,7 +1,7 @@
 RTWO segment loss table at 14 GHz and code 0, per conductor, against the amplifier's gain
 .include netlist/rtwo_tl.spice
 
-.param up=1 fline=14e9 lseg=204 lstubs=120
+.param up=1 fline=14e9 lseg=195 lstubs=120
 .csparam fline_level={fline}
 .csparam lseg_level={lseg}
 .csparam lstubs_level={lstubs}

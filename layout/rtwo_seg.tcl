@@ -5,8 +5,8 @@ set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"
 
 # bank
 set bank(units) {1 2 4 8}                ;# units per bit
-set bank(cap) {2.66 2.57 2.57 2.57}      ;# unit plate side per bit
-set bank(sw_w) {13.2 12.6 12.6 12.6}      ;# unit switch w per bit
+set bank(cap) {2.83 2.75 2.75 2.75}      ;# unit plate side per bit
+set bank(sw_w) {15.2 14.4 14.4 14.4}      ;# unit switch w per bit
 set bank(sw_nf) 4
 set bank(res_l) 8.0
 set bank(res_w) 0.5

@@ -4,7 +4,7 @@
 * Four sections, an amplifier stub and a buffer stub at the segment's start, and a bank stub at
 * its middle. bank_at_amp=1 connects the bank at the amplifier node itself, with no stub between
 * them. cross=1 swaps the conductors after the bank node, which closes the ring as a Moebius loop.
-.subckt rtwo_span ip in op on sp sn ap an kp kn tp tn b0 b1 b2 b3 vddr vbuf vbn vplate vss bank_at_amp=0 cross=0 lseg=204
+.subckt rtwo_span ip in op on sp sn ap an kp kn tp tn b0 b1 b2 b3 vddr vbuf vbn vplate vss bank_at_amp=0 cross=0 lseg=195
 xl1 ip in m1p m1n vss rtwo_tl len={lseg/4}
 xl2 m1p m1n m2p m2n vss rtwo_tl len={lseg/4}
 .if (cross == 1)
@@ -27,7 +27,7 @@ xseg ap an kp kn bp bn sp sn tp tn b0 b1 b2 b3 vddr vbuf vbn vplate vss rtwo_seg
 
 
 * RING
-.subckt rtwo_ring vddr vbn vplate vss b0 b1 b2 b3 a0p a0n tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 bank_at_amp=0 lseg=204
+.subckt rtwo_ring vddr vbn vplate vss b0 b1 b2 b3 a0p a0n tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 bank_at_amp=0 lseg=195
 x0 l0p l0n l1p l1n s0p s0n a0p a0n k0p k0n tap0 tap4 b0 b1 b2 b3 v0 v0 vbn vplate vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
 x1 l1p l1n l2p l2n s1p s1n a1p a1n k1p k1n vss vss b0 b1 b2 b3 v1 vss vbn vplate vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}
 x2 l2p l2n l3p l3n s2p s2n a2p a2n k2p k2n tap1 tap5 b0 b1 b2 b3 v2 v2 vbn vplate vss rtwo_span bank_at_amp={bank_at_amp} lseg={lseg}

@@ -20,7 +20,7 @@ import numpy as np
 N = 8  # segments
 BITS = 4
 CODES = range(2 ** BITS)
-SEG_LEN_UM = 204.0  # lseg of netlist/rtwo_ring.spice
+SEG_LEN_UM = 195.0  # lseg of netlist/rtwo_ring.spice
 L_PER_100UM = 60e-12  # lself of netlist/rtwo_tl.spice for 100 um of one conductor
 K_LINE = 0.35  # coupling of the two conductors in netlist/rtwo_tl.spice
 L_SEG = L_PER_100UM * SEG_LEN_UM / 100.0 * (1.0 - K_LINE)  # H, differential, per conductor

@@ -57,9 +57,9 @@ def test_equation_by_hand():
 def test_line_inductance_matches_the_netlists():
     ring = (ROOT / "netlist/rtwo_ring.spice").read_text()
     line = (ROOT / "netlist/rtwo_tl.spice").read_text()
-    assert ring.count("lseg=204") == 2
+    assert ring.count("lseg=195") == 2
     assert "lself={60p*scale}" in line and "kpn lp ln 0.35" in line
-    assert model.L_SEG == pytest.approx(60e-12 * 2.04 * 0.65)
+    assert model.L_SEG == pytest.approx(60e-12 * 1.95 * 0.65)
 
 
 def test_fit_recovers_a_known_line():

@@ -14,18 +14,18 @@ C {iopin.sym} -400 -160 0 0 {name=p7 lab=vddr}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vss}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vplate}
 T {BIT 0: 1 unit} 0 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -440 0 0 {name=Cp0 model=cap_cmim w=2.66u l=2.66u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -440 0 0 {name=Cp0 model=cap_cmim w=2.83u l=2.83u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -470 0 0 {name=l1 lab=p}
 C {lab_pin.sym} 0 -410 0 0 {name=l2 lab=plate_p0}
-C {sg13g2_pr/cap_cmim.sym} 400 -440 0 0 {name=Cn0 model=cap_cmim w=2.66u l=2.66u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -440 0 0 {name=Cn0 model=cap_cmim w=2.83u l=2.83u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -470 0 0 {name=l3 lab=n}
 C {lab_pin.sym} 400 -410 0 0 {name=l4 lab=plate_n0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Msp0 l=0.13u w=13.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Msp0 l=0.13u w=15.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l5 lab=plate_p0}
 C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=gate_p0}
 C {lab_pin.sym} 20 -270 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -300 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=Msn0 l=0.13u w=13.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=Msn0 l=0.13u w=15.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 0 {name=l9 lab=plate_n0}
 C {lab_pin.sym} 380 -300 0 0 {name=l10 lab=gate_n0}
 C {lab_pin.sym} 420 -270 0 0 {name=l11 lab=vss}
@@ -62,11 +62,11 @@ C {lab_pin.sym} 420 220 0 0 {name=l33 lab=level0}
 C {lab_pin.sym} 380 250 0 0 {name=l34 lab=drive0}
 C {lab_pin.sym} 420 280 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 420 250 0 0 {name=l36 lab=vss}
-T {unit 2.57u square, sized for the range
-on the extracted segment; bit 0 is 2.66u to make up
-its bias resistor parasitic} 40 -480 0 0 0.2 0.2 {}
-T {12.6u ng 4 per unit: Q 18.6 on at slow,
-as wide as code 15 at slow allows; bit 0 13.2u} 60 -340 0 0 0.2 0.2 {}
+T {unit 2.75u square, sized for the range from
+ff at -20 C to ss at 85 C on the extracted segment;
+bit 0 is 2.83u to make up its bias resistor parasitic} 40 -480 0 0 0.2 0.2 {}
+T {14.4u ng 4 per unit, grown with the plate
+so the unit's Q holds; bit 0 15.2u} 60 -340 0 0 0.2 0.2 {}
 T {rhigh 8u, 24k: far above 1/wCoff,
 short to keep plate parasitic low} 40 -190 0 0 0.2 0.2 {}
 T {rhigh 8u: gate floats at RF,
@@ -76,18 +76,18 @@ T {level inverter from vplate, body on vddr:
 an off plate sits at vplate, an on plate's
 resistor at 0 V; 0 V in power-down} 460 100 0 0 0.2 0.2 {}
 T {BIT 1: 2 units} 900 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -440 0 0 {name=Cp1 model=cap_cmim w=2.57u l=2.57u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 -440 0 0 {name=Cp1 model=cap_cmim w=2.75u l=2.75u m=2 spiceprefix=X}
 C {lab_pin.sym} 900 -470 0 0 {name=l37 lab=p}
 C {lab_pin.sym} 900 -410 0 0 {name=l38 lab=plate_p1}
-C {sg13g2_pr/cap_cmim.sym} 1300 -440 0 0 {name=Cn1 model=cap_cmim w=2.57u l=2.57u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -440 0 0 {name=Cn1 model=cap_cmim w=2.75u l=2.75u m=2 spiceprefix=X}
 C {lab_pin.sym} 1300 -470 0 0 {name=l39 lab=n}
 C {lab_pin.sym} 1300 -410 0 0 {name=l40 lab=plate_n1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=Msp1 l=0.13u w=25.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=Msp1 l=0.13u w=28.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 0 {name=l41 lab=plate_p1}
 C {lab_pin.sym} 880 -300 0 0 {name=l42 lab=gate_p1}
 C {lab_pin.sym} 920 -270 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 920 -300 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -300 0 0 {name=Msn1 l=0.13u w=25.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -300 0 0 {name=Msn1 l=0.13u w=28.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -330 0 0 {name=l45 lab=plate_n1}
 C {lab_pin.sym} 1280 -300 0 0 {name=l46 lab=gate_n1}
 C {lab_pin.sym} 1320 -270 0 0 {name=l47 lab=vss}
@@ -125,20 +125,20 @@ C {lab_pin.sym} 1280 250 0 0 {name=l70 lab=drive1}
 C {lab_pin.sym} 1320 280 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1320 250 0 0 {name=l72 lab=vss}
 T {2 x unit} 940 -480 0 0 0.2 0.2 {}
-T {2 x 12.6u, ng 8} 960 -340 0 0 0.2 0.2 {}
+T {2 x 14.4u, ng 8} 960 -340 0 0 0.2 0.2 {}
 T {BIT 2: 4 units} 1800 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 -440 0 0 {name=Cp2 model=cap_cmim w=2.57u l=2.57u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 -440 0 0 {name=Cp2 model=cap_cmim w=2.75u l=2.75u m=4 spiceprefix=X}
 C {lab_pin.sym} 1800 -470 0 0 {name=l73 lab=p}
 C {lab_pin.sym} 1800 -410 0 0 {name=l74 lab=plate_p2}
-C {sg13g2_pr/cap_cmim.sym} 2200 -440 0 0 {name=Cn2 model=cap_cmim w=2.57u l=2.57u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 -440 0 0 {name=Cn2 model=cap_cmim w=2.75u l=2.75u m=4 spiceprefix=X}
 C {lab_pin.sym} 2200 -470 0 0 {name=l75 lab=n}
 C {lab_pin.sym} 2200 -410 0 0 {name=l76 lab=plate_n2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -300 0 0 {name=Msp2 l=0.13u w=50.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -300 0 0 {name=Msp2 l=0.13u w=57.6u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -330 0 0 {name=l77 lab=plate_p2}
 C {lab_pin.sym} 1780 -300 0 0 {name=l78 lab=gate_p2}
 C {lab_pin.sym} 1820 -270 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1820 -300 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -300 0 0 {name=Msn2 l=0.13u w=50.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -300 0 0 {name=Msn2 l=0.13u w=57.6u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -330 0 0 {name=l81 lab=plate_n2}
 C {lab_pin.sym} 2180 -300 0 0 {name=l82 lab=gate_n2}
 C {lab_pin.sym} 2220 -270 0 0 {name=l83 lab=vss}
@@ -176,20 +176,20 @@ C {lab_pin.sym} 2180 250 0 0 {name=l106 lab=drive2}
 C {lab_pin.sym} 2220 280 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 2220 250 0 0 {name=l108 lab=vss}
 T {4 x unit} 1840 -480 0 0 0.2 0.2 {}
-T {4 x 12.6u, ng 16} 1860 -340 0 0 0.2 0.2 {}
+T {4 x 14.4u, ng 16} 1860 -340 0 0 0.2 0.2 {}
 T {BIT 3: 8 units} 2700 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 -440 0 0 {name=Cp3 model=cap_cmim w=2.57u l=2.57u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2700 -440 0 0 {name=Cp3 model=cap_cmim w=2.75u l=2.75u m=8 spiceprefix=X}
 C {lab_pin.sym} 2700 -470 0 0 {name=l109 lab=p}
 C {lab_pin.sym} 2700 -410 0 0 {name=l110 lab=plate_p3}
-C {sg13g2_pr/cap_cmim.sym} 3100 -440 0 0 {name=Cn3 model=cap_cmim w=2.57u l=2.57u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3100 -440 0 0 {name=Cn3 model=cap_cmim w=2.75u l=2.75u m=8 spiceprefix=X}
 C {lab_pin.sym} 3100 -470 0 0 {name=l111 lab=n}
 C {lab_pin.sym} 3100 -410 0 0 {name=l112 lab=plate_n3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -300 0 0 {name=Msp3 l=0.13u w=100.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -300 0 0 {name=Msp3 l=0.13u w=115.2u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -330 0 0 {name=l113 lab=plate_p3}
 C {lab_pin.sym} 2680 -300 0 0 {name=l114 lab=gate_p3}
 C {lab_pin.sym} 2720 -270 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 2720 -300 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -300 0 0 {name=Msn3 l=0.13u w=100.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -300 0 0 {name=Msn3 l=0.13u w=115.2u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 -330 0 0 {name=l117 lab=plate_n3}
 C {lab_pin.sym} 3080 -300 0 0 {name=l118 lab=gate_n3}
 C {lab_pin.sym} 3120 -270 0 0 {name=l119 lab=vss}
@@ -227,4 +227,4 @@ C {lab_pin.sym} 3080 250 0 0 {name=l142 lab=drive3}
 C {lab_pin.sym} 3120 280 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 3120 250 0 0 {name=l144 lab=vss}
 T {8 x unit} 2740 -480 0 0 0.2 0.2 {}
-T {8 x 12.6u, ng 32} 2760 -340 0 0 0.2 0.2 {}
+T {8 x 14.4u, ng 32} 2760 -340 0 0 0.2 0.2 {}

@@ -36,11 +36,11 @@ C {lab_pin.sym} 380 300 0 0 {name=l14 lab=nb}
 C {lab_pin.sym} 420 330 0 0 {name=l15 lab=ns}
 C {lab_pin.sym} 420 300 0 0 {name=l16 lab=vss}
 T {Four replica fingers, K = 4.} 360 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 420 500 0 0 {name=RS w=0.5u l=320u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 500 0 0 {name=RS w=0.5u l=8.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 470 0 0 {name=l17 lab=ns}
 C {lab_pin.sym} 420 530 0 0 {name=l18 lab=vss}
-T {About 4.5 kOhm of rsil sets 33 uA at tt. Its positive TC} 380 550 0 0 0.15 0.15 {}
-T {holds the current up at cold, where mobility alone would drop it.} 380 565 0 0 0.15 0.15 {}
+T {About 4.5 kOhm of rppd sets 33 uA at tt. Its TC is near zero,} 380 550 0 0 0.15 0.15 {}
+T {so the current rises with temperature as mobility falls and holds the gain at 85 C.} 380 565 0 0 0.15 0.15 {}
 T {CORE AMPLIFIER} 800 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MA1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l19 lab=oa}
