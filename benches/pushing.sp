@@ -12,9 +12,9 @@ xb rtwo_bench vsup={vdd+step} code=8 bank_at_amp={place}
 
 * The comparison with amplifier-placed banks is a row at the typical corner only, so those two
 * runs are made only there. Both runs of a pair are read in one window once each has settled to
-* 0.4 MHz per ns, which took 3.5, 3.9 and 1.2 ns at slow, typical and fast in runs of this
-* revision.
-.csparam tpush={vdd < 1.17 ? 6.0e-9 : (vdd > 1.23 ? 5.0e-9 : 6.5e-9)}
+* 0.4 MHz per ns. At slow a run of 6 ns had not settled (0.54 MHz between its last two windows)
+* once the bias current fell at cold, so the slow runs are 7.5 ns long.
+.csparam tpush={vdd < 1.17 ? 7.5e-9 : (vdd > 1.23 ? 5.0e-9 : 6.5e-9)}
 
 .control
 set wr_singlescale
