@@ -7,7 +7,7 @@ SEGMENT_LEAVES := rtwo_amp rtwo_bank rtwo_buf
 CELLS := rtwo_seg rtwo_header rtwo_bias rtwo_detect
 CONFIG := signoff/rtwo.toml
 
-.PHONY: all cells netlists test demo startup plots clean split crossings code-change power-split
+.PHONY: all cells netlists test demo startup plots clean split crossings tune-crossings code-change power-split
 all: cells layout
 
 include layout/layout.mk
@@ -87,6 +87,15 @@ crossings: cells layout
 		'signoff sim records/crossings.toml $$1 --corner $$0 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1'
 	$(PYTHON) -m rtwo.crossings build/crossings > build/crossings/table.md
 	cat build/crossings/table.md
+
+# the tune bench at each sign-off corner's process and passives, at 1.14 and 1.26 V and at -20
+# and 85 C: codes 0 and 15 at every crossing of the supply and temperature ranges
+tune-crossings: cells layout
+	@mkdir -p build/tunecross
+	for corner in tt slow fast; do echo $$corner; done | xargs -P $(JOBS) -n 1 sh -c \
+		'signoff sim $(CONFIG) tune --corner $$0 --at vdd=1.14,1.26 --at temp=-20,85 --out build/tunecross/$$0 > build/tunecross/$$0.log 2>&1'; \
+		status=$$?; grep -h "^tune" build/tunecross/tt.log build/tunecross/slow.log build/tunecross/fast.log | cut -d, -f1-5; \
+		exit $$status
 
 code-change: cells layout
 	@mkdir -p build/codechange

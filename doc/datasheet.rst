@@ -87,7 +87,7 @@ Operating conditions
      - -20 to 85 C
    * - Process corners judged
      - tt at 1.2 V and 27 C; slow (ss, 1.14 V, -20 C, resistors and capacitors wcs); fast (ff,
-       1.26 V, 85 C, bcs)
+       1.26 V, 85 C, bcs); codes 0 and 15 also at fast at -20 C and at slow at 85 C
    * - Tap load
      - one sg13_lv_nmos gate (W 6 um, L 0.13 um, 3 fingers) and 10 fF of route per tap
    * - vref
@@ -98,7 +98,7 @@ Operating conditions
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit 4dbc72f (``signoff run
+Every figure below comes from the clean-clone CI run of commit 4be8a1b (``signoff run
 signoff/rtwo.toml``, and ``signoff run signoff/schematic.toml`` for the row on the schematic),
 the third revision, unless its source says otherwise. "Extracted" means the whole circuit with the extracted segment in all eight positions of
 the ring and the header, bias and detector from their schematics. "Model" means the behavioural
@@ -116,57 +116,69 @@ segment. A dash is a corner at which the row is not run.
      - Source
      - Status
    * - Frequency at code 0 (at most 13.3 GHz)
-     - 12.72
-     - 12.30
-     - 13.18
+     - 12.61
+     - 12.17
+     - 13.11
      - extracted
      - met
    * - Frequency at code 15 (at least 14.7 GHz)
-     - 15.11
-     - 14.76
-     - 15.44
+     - 15.22
+     - 14.84
+     - 15.59
+     - extracted
+     - met
+   * - Frequency at code 0 at fast, -20 C (at most 13.3 GHz)
+     - –
+     - –
+     - 13.26
+     - extracted
+     - met
+   * - Frequency at code 15 at slow, 85 C (at least 14.7 GHz)
+     - –
+     - 14.78
+     - –
      - extracted
      - met
    * - Step from code 7 to code 8 (1 to 250 MHz)
-     - 163
-     - 167
-     - 156
+     - 179
+     - 183
+     - 173
      - extracted
      - met
    * - Worst tap spacing error at code 15, 3 sigma of 30 mismatch samples (at most 4 degrees)
-     - 3.15
+     - 2.56
      - –
      - –
      - extracted
      - met
    * - The same on the schematic at codes 8 and 15
-     - 3.16, 2.90
+     - 3.14, 2.90
      - –
      - –
      - schematic
      - met
    * - Pushing at code 8 (at most 400 MHz/V)
-     - 837
-     - 831
-     - 712
+     - 768
+     - 713
+     - 688
      - extracted
      - missed
    * - Pushing over that of amplifier-placed banks (at most 0.7)
-     - 1.13
+     - 1.11
      - –
      - –
      - extracted
      - missed
    * - en to ready from power-down (at most 20 ns)
-     - 11.9
-     - 16.5
-     - 9.3
+     - 12.5
+     - 17.9
+     - 9.4
      - extracted
      - met
    * - Least swing at any ring node after ready (at least 0.6 Vpp)
-     - 0.868
-     - 0.801
-     - 0.888
+     - 0.856
+     - 0.765
+     - 0.893
      - extracted
      - met
    * - Taps toggling rail to rail at 45 +/- 22.5 degrees (8)
@@ -176,7 +188,7 @@ segment. A dash is a corner at which the row is not run.
      - extracted
      - met
    * - Supply power at code 8 (at most 30 mW)
-     - 28.49
+     - 28.34
      - –
      - –
      - extracted
@@ -188,27 +200,27 @@ segment. A dash is a corner at which the row is not run.
      - extracted
      - met
    * - Largest step of the 16-code table (at most 250 MHz)
-     - 194
+     - 218
+     - 229
      - 203
-     - 181
      - model
      - met
    * - Smallest step of the 16-code table (above 0)
-     - 120
-     - 122
-     - 117
+     - 132
+     - 134
+     - 128
      - model
      - met
    * - Model against transistors at code 8 (at most 2 %)
-     - 0.47
-     - 0.50
-     - 0.35
+     - 0.43
+     - 0.32
+     - 0.40
      - model and extracted
      - met
    * - Forward over backward wave after a backward preset (at least 20 dB)
-     - 53.7
-     - 49.4
-     - 53.8
+     - 54.4
+     - 49.3
+     - 54.2
      - extracted
      - met
    * - Detector trip, single-ended swing (at least 0.65 Vpp)
@@ -231,16 +243,17 @@ segment. A dash is a corner at which the row is not run.
      - missed
 
 The rows that are missed stand on the project's pending list with their attempts
-(``signoff/pending``, ``doc/design_notes.rst``). The line swings 0.82 to 0.95 Vpp at codes 0 and
-15 at every corner (tune runs of the same design), with the peaks within 0.10 to 0.21 V of the
+(``signoff/pending``, ``doc/design_notes.rst``). The line swings 0.78 to 0.96 Vpp at codes 0 and
+15 at every corner (tune runs of the same design), with the peaks within 0.10 to 0.20 V of the
 rails (pushing bench), so the swing follows the supply and sets the pushing. The detector raises ready 4 to 5 ns after the swing has crossed
 its trip, by which time the swing has settled. At ss and 85 C, outside the judged corners, the
-ring grows at 1.67 Np/ns but settles at only 0.48 Vpp at code 0, below the trip, so ready does
-not rise there (one start-up run of 18.5 ns on the extracted segment, amp bench for the growth).
+ring grows at 2.12 Np/ns but settles at only 0.50 Vpp at code 0, below the trip, so ready does
+not rise there (one start-up run of 21 ns on the extracted segment of 4be8a1b, amp bench for the
+growth).
 
-The model's pushing coefficient k_push, from code 8 at vdd and vdd + 20 mV, is 0.059, 0.062
-and 0.049 per volt at tt, slow and fast (827, 843 and 697 MHz/V at code 8). Its tap offsets from
-the nominal k x 45 degrees are at most 0.39 degrees at every corner, without mismatch.
+The model's pushing coefficient k_push, from code 8 at vdd and vdd + 20 mV, is 0.054, 0.055
+and 0.046 per volt at tt, slow and fast (753, 745 and 657 MHz/V at code 8). Its tap offsets from
+the nominal k x 45 degrees are at most 0.28 degrees at every corner, without mismatch.
 
 Tuning table
 ------------
@@ -248,7 +261,7 @@ Tuning table
 Frequency in GHz of every code at the corner's supply, from the model fitted by the model bench
 on the extracted segment (the ring's small-signal resonances at codes 15, 14, 13, 11 and 7,
 and transient runs of code 15 and of code 8 at vdd and vdd + 20 mV). Code 8 is compared with a
-transistor run of code 8 at each corner (13.841, 13.447 and 14.259 GHz).
+transistor run of code 8 at each corner (13.818, 13.397 and 14.274 GHz).
 
 .. list-table::
    :header-rows: 1
@@ -259,76 +272,76 @@ transistor run of code 8 at each corner (13.841, 13.447 and 14.259 GHz).
      - slow
      - fast
    * - 0
-     - 12.834
-     - 12.413
-     - 13.279
+     - 12.715
+     - 12.249
+     - 13.214
    * - 1
-     - 12.956
-     - 12.538
-     - 13.398
+     - 12.847
+     - 12.383
+     - 13.342
    * - 2
-     - 13.077
-     - 12.661
-     - 13.514
+     - 12.979
+     - 12.517
+     - 13.471
    * - 3
-     - 13.207
-     - 12.793
-     - 13.639
+     - 13.120
+     - 12.660
+     - 13.606
    * - 4
-     - 13.340
-     - 12.929
-     - 13.768
+     - 13.262
+     - 12.806
+     - 13.743
    * - 5
-     - 13.478
-     - 13.070
-     - 13.900
+     - 13.412
+     - 12.959
+     - 13.887
    * - 6
-     - 13.613
-     - 13.209
-     - 14.031
+     - 13.563
+     - 13.114
+     - 14.032
    * - 7
-     - 13.760
-     - 13.360
-     - 14.171
+     - 13.723
+     - 13.279
+     - 14.185
    * - 8
-     - 13.907
-     - 13.514
-     - 14.309
+     - 13.877
+     - 13.441
+     - 14.330
    * - 9
-     - 14.063
-     - 13.675
-     - 14.458
+     - 14.049
+     - 13.618
+     - 14.493
    * - 10
-     - 14.217
-     - 13.834
-     - 14.605
+     - 14.223
+     - 13.798
+     - 14.659
    * - 11
-     - 14.385
-     - 14.008
-     - 14.763
+     - 14.408
+     - 13.990
+     - 14.833
    * - 12
-     - 14.557
-     - 14.187
-     - 14.926
+     - 14.597
+     - 14.188
+     - 15.012
    * - 13
-     - 14.737
-     - 14.374
-     - 15.095
+     - 14.798
+     - 14.397
+     - 15.200
    * - 14
-     - 14.915
-     - 14.559
-     - 15.263
+     - 15.001
+     - 14.610
+     - 15.391
    * - 15
-     - 15.109
-     - 14.762
-     - 15.444
+     - 15.219
+     - 14.839
+     - 15.593
 
-The fitted bank capacitance per conductor and segment at typical is 213.9 fF fixed, and 5.62,
-10.99, 22.19 and 44.24 fF for bits 0 to 3, with the line model's 79.6 pH of differential
-inductance per segment of 204 um. At code 0 the table reads 113, 110 and 96 MHz above the tune
-bench's transistor runs at tt, slow and fast (12.745, 12.325 and 13.208 GHz), so at fast it
-reaches 13.30 GHz while the transistors stay at 13.21. The transistor sweep of every code
-(``make sweep``) was made on the second revision and has not been made on this one.
+The fitted bank capacitance per conductor and segment at typical is 221.8 fF fixed, and 6.49,
+12.81, 25.68 and 50.99 fF for bits 0 to 3, with the line model's 76.1 pH of differential
+inductance per segment of 195 um. At code 0 the table reads 104, 80 and 104 MHz above the tune
+bench's transistor runs at tt, slow and fast (12.611, 12.169 and 13.110 GHz), so at fast it
+reaches 13.21 GHz. The transistor sweep of every code (``make sweep``) was made on the second
+revision and has not been made on this one.
 
 Special cases
 -------------
@@ -396,7 +409,7 @@ both of the second revision (``make sweep``), which has not been made on this on
 .. image:: startup_slow.png
 
 Start-up from power-down at slow, code 0 (``signoff run signoff/rtwo.toml`` of the clean-clone CI
-run of 4dbc72f, extracted segment).
+run of 4be8a1b, extracted segment).
 
 .. image:: taps.png
 

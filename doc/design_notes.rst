@@ -573,6 +573,8 @@ A start-up run at ss, 85 C (``signoff sim signoff/rtwo.toml startup --corner slo
 temp=85``) grew from about 14 ns and settled at only 0.47 Vpp at code 0, with the taps swinging
 0.62 V, so ready never rose in its 21.5 ns and neither the swing nor the ready budget holds
 there.
+The reference now uses rppd, whose current rises with temperature, and the growth at ss, 85 C
+meets its row (see the note on the tuning range from -20 to 85 C).
 
 Run lengths and the phase windows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -631,6 +633,59 @@ Three other changes were tried in the one-off deck and not kept:
 With both changes kept, the phase bench over 30 samples at tt gives 3.16 degrees at code 8 and
 2.90 at code 15 on the schematic, and 3.15 at code 15 on the extracted segment.
 
+Tuning range from -20 to 85 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The sign-off's fast corner is hot and its slow corner cold, and the specification's range is -20
+to 85 C at every corner. At the other ends, code 0 read 13.436 GHz at ff, bcs, 1.26 V, -20 C and
+code 15 14.643 GHz at ss, wcs, 1.14 V, 85 C (tune bench of 9b05b84, extracted segment), against
+13.3 and 14.7. The rows tune_code0_cold and tune_code15_hot of signoff/rtwo.toml now hold both
+ends.
+
+Trial decks at ff, -20 C, code 0 (not kept) heated one part at a time by 105 K through the
+kit's trise, or scaled its resistance:
+
+- the directional routes' resistance times 1.37: -179 MHz
+- every transistor and resistor of the four cells: -70 MHz
+- the line's series resistance times 1.37: 0 MHz
+
+The routes' Metal5 (3530 ppm/K in the kit's parasitic resistor) sets the drive's lag, and less
+lag raises the frequency, so the ring runs faster when cold. With no temperature coefficient on
+the routes (trial decks) code 0 at ff, -20 C read 13.337 GHz and code 15 at ss, 85 C 14.686 GHz,
+but code 15 at slow fell to 14.700 GHz. At one temperature the process spread alone, code 15 at
+slow against code 0 at ff, both at -20 C, needs a wider range. A kit resistor in the routes would
+also bring its own corner spread (rppd +-10 %, rhigh more), which moves the lag the wrong way at
+both corners, so the routes stay Metal5.
+
+The rsil reference (3100 ppm/K) gave 49.6 uA at ff, -20 C and 23.5 uA at ss, 85 C (bias bench),
+so the ring had the most current where it was fastest and the least where its gain was
+smallest.
+
+First attempt, not kept: bank units of 2.84 um with 15.2 um switches and a 192 um segment. Code
+0 read 13.212 GHz at ff, -20 C and code 15 14.740 at ss, 85 C (tune bench), but the forward
+growth at ss, 85 C fell from 1.67 to 1.23 Np/ns (amp bench), and a start-up run there reached
+only 0.294 Vpp in 18.5 ns, against 0.478 before.
+
+The fix:
+
+- The reference resistor is rppd, 0.5 by 8.4 um (170 ppm/K), so the constant-gm current rises
+  with temperature as mobility falls: 35.2 uA at ff, -20 C, 32.4 at tt and 31.2 at ss, 85 C
+  (bias bench). Alone, on the old bank, it gave 13.365 GHz at ff, -20 C and 14.668 at ss, 85 C,
+  with the swing at ss, 85 C, code 0 up from 0.459 to 0.532 Vpp (trial decks), and 2.46 Np/ns of
+  growth there (amp bench).
+- The bank's units are 2.75 um square (bit 0 2.83 um) with 14.4 um switches (bit 0 15.2 um), so
+  the unit's Q holds as the plate grows; the units were 2.57 um with 12.6 um switches.
+- The segment is 195 um long (routes 390 um), which places the wider range.
+
+The clean-clone CI run of 4be8a1b (extracted segment) reads code 0 at 13.255 GHz at ff, -20 C
+and 13.110 at fast, and code 15 at 14.780 GHz at ss, 85 C and 14.839 at slow. At tt the range
+is 12.611 to 15.219 GHz, and the step from code 7 to 8 is 179, 183 and 173 MHz at tt, slow and
+fast. The growth at ss, 85 C is 2.12 Np/ns, 4.46 at slow; ready rises at 12.5, 17.9 and 9.4 ns,
+with 0.856, 0.765 and 0.893 Vpp at the least ring node; the supply power is 28.34 mW at tt;
+pushing reads 768, 713 and 688 MHz/V (837, 831 and 712 before) and 1.11 against the
+amplifier-placed banks (1.13). The model's largest step is 229 MHz at slow, against 203
+before. The start-up and pushing runs at slow were lengthened for the later ready and the
+slower settling at cold (benches/startup.sp, benches/pushing.sp).
+
 Recorded attempts on open rows
 ------------------------------
 
@@ -685,3 +740,9 @@ amplifier-placed banks, higher than in the first attempt because the swing now r
 note on growth). The trip over 30 samples runs from 0.622 to 0.776 Vpp and the trip fraction is
 1.00 at every corner (third attempts of those rows).
 
+
+Third revision after the reference and bank change of the note on the tuning range, made for
+the tuning rows and not counted as an attempt on these (clean-clone CI run of 4be8a1b, extracted
+segment). Growth at ss, 85 C 2.12 Np/ns, which meets its row. Pushing 768, 713 and 688 MHz/V and 1.11 against the
+amplifier-placed banks. The detector is unchanged: the trip over 30 samples runs from 0.622 to
+0.776 Vpp and the trip fraction is 0.997 to 0.999.

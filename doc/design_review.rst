@@ -277,10 +277,9 @@ Findings of the review of the drawn second revision
      - Forward growth at code 0 of 0.24 Np/ns at ss, 85 C, 1.14 V in the crossings record.
      - serious
      - An own row at the slow corner and 85 C. The unpowered dummies and a 2.52 um local mirror
-       raised the growth there from -0.60 to 1.67 Np/ns (amp bench). The amplifiers' current
-       falls by about a fifth from -20 to 85 C with the rsil reference, and a resistor blend
-       that holds it at 85 C starves the cold slow corner, so the row is not met yet
-       (doc/design_notes.rst).
+       raised the growth there from -0.60 to 1.67 Np/ns (amp bench). The reference resistor is
+       now rppd, whose current rises with temperature, and the row is met (2.12 Np/ns,
+       doc/design_notes.rst).
      - ``amp_growth_slow_hot``, ``make crossings``
    * - CI over its CPU budget
      - 232 core-minutes with other runs on the machine, 200 in the project's own record.
@@ -315,3 +314,8 @@ Findings of the review of the drawn second revision
      - serious
      - Replica NMOS 0.36 by 0.78 um, output PMOS 0.14 um long. Both codes held on the schematic.
      - ``phase_spacing_schematic``
+   * - Range placed for the hot fast and cold slow corners
+     - Code 0 13.44 GHz at ff, -20 C; code 15 14.64 at ss, 85 C.
+     - minor
+     - rppd reference; bank units 2.75 um, switches 14.4 um; segment 195 um.
+     - ``tune_code0_cold``, ``tune_code15_hot``

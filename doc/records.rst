@@ -5,9 +5,10 @@ These runs are longer than CI allows and are made by make targets. Each table be
 output of the target's own report step, pasted unchanged, with the command that made it. A
 failed run stays in its table with its message.
 
-Every section but the last was made on the second revision, whose tap buffers, bank level and
-amplifier mirror differ from the third. Of these targets only ``make power-split`` has been run
-on the third revision so far, and the others are listed in signoff/pending until they are.
+The crossings, the supply power of each part and the tuning at the supply and temperature
+crossings were made on the third revision (the design of 4be8a1b). Every other section was made
+on the second revision, whose tap buffers, bank level and amplifier mirror differ from the third,
+and those targets are listed in signoff/pending until they are made again.
 
 Pushing split
 -------------
@@ -36,71 +37,64 @@ pushing there.
 Crossings of the ranges
 -----------------------
 
-``make crossings JOBS=7`` runs each block's shortest bench once at the crossings of the
+``make crossings JOBS=6`` runs each block's shortest bench once at the crossings of the
 specification's supply, temperature and passive ranges beyond the three sign-off corners, with
-the extracted segment in the ring (``records/crossings.toml``), on the third revision with
-unpowered dummies. The figures are those that the benches print, and "failed" gives a run's
-own message. The target itself stopped with an error, because xargs reports the failed tune
-runs, and the table was then made with ``python3 -m rtwo.crossings build/crossings``. These
-corners take the typical passives unless their name says otherwise, so ss_hot is not the
-wcs corner of amp_growth_slow_hot.
+the extracted segment in the ring (``records/crossings.toml``), on the design of 4be8a1b (the
+rppd reference and 2.75 um bank units). The figures are those that the benches print. These
+corners take the typical passives unless their name says otherwise, so ss_hot is not the wcs
+corner of amp_growth_slow_hot, and ff_cold_high is not the bcs corner of tune_code0_cold.
 
 ::
 
     | Corner | Bench | Figures |
     |---|---|---|
-    | ss_cold | amp | direction_ratio 0.3818, growth_fwd_c0 6.587, growth_ratio 0.1722, g_pair_ms 4.856, dc_buf_ff_per_v 1.576 |
-    | ss_cold | bias | i_ref_ua 40.91, i_push_pct 0.5198, t_settle_ns 6.765, overshoot_pct 0.0036 |
-    | ss_cold | buf | c_in_ff 27.97, dc_dv_ff_per_v -1.212, tap_low_v 0.00396, tap_high_v 1.016, duty_pct 47.04 |
+    | ss_cold | amp | direction_ratio 0.4062, growth_fwd_c0 5.326, growth_ratio 0.1746, g_pair_ms 4.484, dc_buf_ff_per_v 0.8526 |
+    | ss_cold | bias | i_ref_ua 30.9, i_push_pct 0.2386, t_settle_ns 7.118, overshoot_pct 2.527 |
+    | ss_cold | buf | c_in_ff 28.22, dc_dv_ff_per_v -1.495, tap_low_v 0.01698, tap_high_v 1.009, duty_pct 47.54 |
     | ss_cold | detect | trip_vpp 0.653, ready_open_v 0.00191, vref_zero_ok 1, ready_pulse_low 1 |
     | ss_cold | leak | i_pd_ua 0.0003303 |
-    | ss_cold | tune | f0_ghz 12.73, f15_ghz 15.1, step78_mhz 161.4, settle_ns 0.4 |
-    | ss_hot | amp | direction_ratio 0.248, growth_fwd_c0 2.523, growth_ratio -0.5468, g_pair_ms 3.899, dc_buf_ff_per_v 0.6512 |
-    | ss_hot | bias | i_ref_ua 29.15, i_push_pct 0.05564, t_settle_ns 7.934, overshoot_pct 6.359 |
-    | ss_hot | buf | c_in_ff 25.24, dc_dv_ff_per_v -1.157, tap_low_v 0.04252, tap_high_v 0.9655, duty_pct 47.04 |
+    | ss_cold | tune | f0_ghz 12.57, f15_ghz 15.12, step78_mhz 174.4, settle_ns 2 |
+    | ss_hot | amp | direction_ratio 0.2724, growth_fwd_c0 2.704, growth_ratio -0.4159, g_pair_ms 4.157, dc_buf_ff_per_v 1.616 |
+    | ss_hot | bias | i_ref_ua 36.81, i_push_pct 0.1879, t_settle_ns 8.589, overshoot_pct 2.475 |
+    | ss_hot | buf | c_in_ff 27.91, dc_dv_ff_per_v -2.783, tap_low_v 0.02383, tap_high_v 0.9387, duty_pct 44.54 |
     | ss_hot | detect | trip_vpp 0.7452, ready_open_v 0.002033, vref_zero_ok 1, ready_pulse_low 1 |
-    | ss_hot | leak | i_pd_ua 0.02257 |
-    | ss_hot | tune | f0_ghz 12.67, f15_ghz 14.97, step78_mhz 155.9, settle_ns 1.2 |
-    | ff_hot_low | amp | direction_ratio 0.2546, growth_fwd_c0 4.318, growth_ratio -0.2521, g_pair_ms 4.517, dc_buf_ff_per_v 0.05367 |
-    | ff_hot_low | bias | i_ref_ua 27.84, i_push_pct 0.1786, t_settle_ns 5.557, overshoot_pct 34.42 |
-    | ff_hot_low | buf | c_in_ff 26.44, dc_dv_ff_per_v 0.285, tap_low_v 0.08864, tap_high_v 1.06, duty_pct 54.53 |
+    | ss_hot | leak | i_pd_ua 0.02259 |
+    | ss_hot | tune | f0_ghz 12.56, f15_ghz 15.06, step78_mhz 170.7, settle_ns 1.7 |
+    | ff_hot_low | amp | direction_ratio 0.2853, growth_fwd_c0 4.782, growth_ratio -0.143, g_pair_ms 4.895, dc_buf_ff_per_v 0.2756 |
+    | ff_hot_low | bias | i_ref_ua 34.39, i_push_pct 0.1686, t_settle_ns 5.808, overshoot_pct 19.25 |
+    | ff_hot_low | buf | c_in_ff 28.96, dc_dv_ff_per_v -0.3325, tap_low_v 0.05597, tap_high_v 1.03, duty_pct 51.03 |
     | ff_hot_low | detect | trip_vpp 0.7108, ready_open_v 0.003112, vref_zero_ok 1, ready_pulse_low 1 |
     | ff_hot_low | leak | i_pd_ua 0.3434 |
-    | ff_hot_low | tune | failed: the post of bench tune exited with 1: error: frequency still drifts by 2.37 MHz in the last two windows; see build/cross |
-    | ff_cold_high | amp | direction_ratio 0.4064, growth_fwd_c0 10.83, growth_ratio 0.2702, g_pair_ms 6.162, dc_buf_ff_per_v 0.1111 |
-    | ff_cold_high | bias | i_ref_ua 38.91, i_push_pct 0.1474, t_settle_ns 3.539, overshoot_pct 67.68 |
-    | ff_cold_high | buf | c_in_ff 28.99, dc_dv_ff_per_v 0.3575, tap_low_v 0.05328, tap_high_v 1.199, duty_pct 54.03 |
+    | ff_hot_low | tune | f0_ghz 12.58, f15_ghz 15.15, step78_mhz 175.7, settle_ns 2.6 |
+    | ff_cold_high | amp | direction_ratio 0.4246, growth_fwd_c0 8.482, growth_ratio 0.2599, g_pair_ms 5.535, dc_buf_ff_per_v 0.02893 |
+    | ff_cold_high | bias | i_ref_ua 29.98, i_push_pct 0.1459, t_settle_ns 4.337, overshoot_pct 96.86 |
+    | ff_cold_high | buf | c_in_ff 29.53, dc_dv_ff_per_v 0.2325, tap_low_v 0.08611, tap_high_v 1.193, duty_pct 55.03 |
     | ff_cold_high | detect | trip_vpp 0.6428, ready_open_v 0.003577, vref_zero_ok 1, ready_pulse_low 1 |
     | ff_cold_high | leak | i_pd_ua 0.007314 |
-    | ff_cold_high | tune | f0_ghz 12.97, f15_ghz 15.48, step78_mhz 173, settle_ns 0.8 |
-    | ff_passives_wcs | amp | direction_ratio 0.2715, growth_fwd_c0 4.121, growth_ratio -0.2362, g_pair_ms 4.503, dc_buf_ff_per_v 0.08806 |
-    | ff_passives_wcs | bias | i_ref_ua 22.9, i_push_pct 0.1451, t_settle_ns 5.931, overshoot_pct 154.8 |
-    | ff_passives_wcs | buf | c_in_ff 26.01, dc_dv_ff_per_v 0.3325, tap_low_v 0.2061, tap_high_v 1.177, duty_pct 58.53 |
+    | ff_cold_high | tune | f0_ghz 12.77, f15_ghz 15.48, step78_mhz 187, settle_ns 0.4 |
+    | ff_passives_wcs | amp | direction_ratio 0.3065, growth_fwd_c0 4.909, growth_ratio -0.09616, g_pair_ms 5.021, dc_buf_ff_per_v 0.09289 |
+    | ff_passives_wcs | bias | i_ref_ua 29.82, i_push_pct 0.1424, t_settle_ns 4.368, overshoot_pct 106.2 |
+    | ff_passives_wcs | buf | c_in_ff 28.64, dc_dv_ff_per_v 0.0275, tap_low_v 0.1333, tap_high_v 1.148, duty_pct 54.46 |
     | ff_passives_wcs | detect | trip_vpp 0.6889, ready_open_v 0.003693, vref_zero_ok 1, ready_pulse_low 1 |
-    | ff_passives_wcs | leak | i_pd_ua 0.3624 |
-    | ff_passives_wcs | tune | failed: the post of bench tune exited with 1: error: frequency still drifts by 2.15 MHz in the last two windows; see build/cross |
-    | ss_passives_bcs | amp | direction_ratio 0.3641, growth_fwd_c0 7.289, growth_ratio 0.1658, g_pair_ms 5.03, dc_buf_ff_per_v 0.5965 |
-    | ss_passives_bcs | bias | i_ref_ua 52.94, i_push_pct 3.019, t_settle_ns 9.894, overshoot_pct 0.0023 |
-    | ss_passives_bcs | buf | c_in_ff 29.56, dc_dv_ff_per_v 5.51, tap_low_v 0.001102, tap_high_v 1.011, duty_pct 45.54 |
+    | ff_passives_wcs | leak | i_pd_ua 0.3625 |
+    | ff_passives_wcs | tune | f0_ghz 12.22, f15_ghz 14.96, step78_mhz 186.2, settle_ns 1 |
+    | ss_passives_bcs | amp | direction_ratio 0.3975, growth_fwd_c0 6.201, growth_ratio 0.1819, g_pair_ms 4.677, dc_buf_ff_per_v 1.58 |
+    | ss_passives_bcs | bias | i_ref_ua 36.77, i_push_pct 0.1509, t_settle_ns 7.59, overshoot_pct 2.882 |
+    | ss_passives_bcs | buf | c_in_ff 28.88, dc_dv_ff_per_v -2.09, tap_low_v 0.006389, tap_high_v 1.001, duty_pct 46.32 |
     | ss_passives_bcs | detect | trip_vpp 0.6646, ready_open_v 0.001817, vref_zero_ok 1, ready_pulse_low 1 |
     | ss_passives_bcs | leak | i_pd_ua 0.0003303 |
-    | ss_passives_bcs | tune | f0_ghz 13.19, f15_ghz 15.43, step78_mhz 152.9, settle_ns 0.3 |
+    | ss_passives_bcs | tune | f0_ghz 13.03, f15_ghz 15.45, step78_mhz 166.6, settle_ns 1.2 |
 
-Against the rows that these figures feed at the sign-off corners:
-
-- The forward growth at code 0 is at least 2.5 nepers per ns at every crossing (2.52 at ss_hot),
-  against 0.24 to 1.62 at ss_hot, ff_hot_low and ff_passives_wcs in the second revision.
-- The bias current moves by 0.52 % at ss_cold and 3.0 % at ss_passives_bcs over vdd +/- 20 mV,
-  against the 0.4 % of bias_supply, as before.
-- The tune bench at ff_hot_low and ff_passives_wcs did not settle within its runs (4.6 and
-  3.5 ns), with 2.37 and 2.15 MHz between the last two windows.
-- Code 0 stays at or below 13.3 GHz and code 15 at or above 14.7 GHz wherever the tune bench
-  settled, G_b/G_f stays at or below 0.41, and the buffer's capacitance against supply in the
-  amp bench stays at or below 1.58 fF/V, over the 1.5 of buffer_supply at ss_cold. The buf
-  bench's own figure reaches 5.5 fF/V at ss_passives_bcs.
+- Every tune run settled. Code 0 stays at or below 13.3 GHz and code 15 at or above 14.7 GHz at
+  every crossing, G_b/G_f stays at or below 0.43, and the forward growth at code 0 is at least
+  2.7 Np/ns.
+- The bias current moves by at most 0.24 % over vdd +/- 20 mV.
+- The buffer's capacitance against supply in the amp bench reaches 1.62 fF/V at ss_hot and 1.58
+  at ss_passives_bcs, over the 1.5 of buffer_supply. The buf bench's own figure reaches 2.8 fF/V
+  at ss_hot.
 - The detector trips between 0.64 and 0.75 Vpp, so at ff_cold_high it trips below 0.65 Vpp.
 - No start-up run is part of this target. A start-up run at the slow corner at 85 C settled at
-  0.47 Vpp at code 0 and ready did not rise (extracted segment, doc/design_notes.rst).
+  0.50 Vpp at code 0 and ready did not rise in 21 ns (extracted segment, design of 4be8a1b).
 
 These cases stand on the pending list as ``crossings``.
 
@@ -380,8 +374,8 @@ the segment,
 and runs the power bench's condition at tt, code 8 (``rtwo.powersplit``). Each part's power is
 its mean current in the settled window times the mean supply at the IP's pin. The tap buffers'
 supply is their own pin vbuf, which the tap segments take from vddr and the dummy segments from
-vss. Extracted segment, third revision with unpowered dummies and the tap buffer of 4dbc72f, run
-made with ``make power-split``:
+vss. Extracted segment, third revision with unpowered dummies, the tap buffer of 4dbc72f and the
+rppd reference and bank of 159b5d8, run made with ``make power-split`` on 4be8a1b:
 
 .. list-table::
    :header-rows: 1
@@ -390,10 +384,10 @@ made with ``make power-split``:
      - Power (mW)
      - Budget (mW)
    * - amplifiers, eight
-     - 21.34
+     - 21.28
      - 17
    * - tap buffers, segments 0, 2, 4 and 6
-     - 6.56
+     - 6.52
      - 7
    * - dummy buffers, segments 1, 3, 5 and 7
      - 0.00
@@ -402,13 +396,40 @@ made with ``make power-split``:
      - 0.00
      - (in the rest)
    * - rest (bias, detector, header, level)
-     - 0.59
+     - 0.54
      - 1
    * - total at the supply pin
-     - 28.49
+     - 28.34
      - 28.5 (specification 30)
 
 The amplifiers take 4.3 mW over their share of the budget, which the dummies' 3 mW, the other
 parts' margins and the 0.5 mW that the shares leave of the total pay for. With the dummies powered and the 1.88 um mirror the same bench gave
 18.78, 6.39, 3.96 and 0.58 mW, 29.71 mW in all.
 
+
+Tuning at the supply and temperature crossings
+----------------------------------------------
+
+``make tune-crossings JOBS=3`` runs the tune bench at each sign-off corner's process and
+passives at 1.14 and 1.26 V and at -20 and 85 C, extracted segment in the ring, on the design of
+4be8a1b. The target stopped at the failed runs below before its report step, and the lines were
+printed by that step's command alone; the report step now runs after a failed run too. Two runs at 1.14 V and -20 C did not settle within the bench's 4.6 ns run
+for low supplies (2.03 and 2.16 MHz between the last two windows against 2 MHz) and give no
+figure. Every run that settled holds code 0 at or below 13.3 GHz and code 15 at or above 14.7
+GHz; the extremes are code 0 at 13.255 GHz at fast, -20 C, 1.26 V and code 15 at 14.78 GHz at
+slow, 85 C, 1.14 V, the two conditions of the rows tune_code0_cold and tune_code15_hot.
+
+::
+
+    tune tt temp=-20.0 vdd=1.14: the post of bench tune exited with 1: error: frequency still drifts by 2.03 MHz in the last two windows; see build/tunecross/tt/spec/tune/tt_temp_-20.0_vdd_1.14/post.log
+    tune tt temp=-20.0 vdd=1.26: f0_ghz=12.694, f7_ghz=13.74, f8_ghz=13.923, f15_ghz=15.354, step78_mhz=182.92
+    tune tt temp=85.0 vdd=1.14: f0_ghz=12.564, f7_ghz=13.566, f8_ghz=13.739, f15_ghz=15.098, step78_mhz=172.86
+    tune tt temp=85.0 vdd=1.26: f0_ghz=12.593, f7_ghz=13.618, f8_ghz=13.796, f15_ghz=15.194, step78_mhz=177.97
+    tune slow temp=-20.0 vdd=1.14: f0_ghz=12.169, f7_ghz=13.214, f8_ghz=13.397, f15_ghz=14.839, step78_mhz=182.6
+    tune slow temp=-20.0 vdd=1.26: f0_ghz=12.224, f7_ghz=13.296, f8_ghz=13.483, f15_ghz=14.973, step78_mhz=187.11
+    tune slow temp=85.0 vdd=1.14: f0_ghz=12.16, f7_ghz=13.188, f8_ghz=13.366, f15_ghz=14.78, step78_mhz=177.64
+    tune slow temp=85.0 vdd=1.26: f0_ghz=12.168, f7_ghz=13.21, f8_ghz=13.391, f15_ghz=14.841, step78_mhz=181.49
+    tune fast temp=-20.0 vdd=1.14: the post of bench tune exited with 1: error: frequency still drifts by 2.16 MHz in the last two windows; see build/tunecross/fast/spec/tune/fast_temp_-20.0_vdd_1.14/post.log
+    tune fast temp=-20.0 vdd=1.26: f0_ghz=13.255, f7_ghz=14.276, f8_ghz=14.455, f15_ghz=15.818, step78_mhz=179.16
+    tune fast temp=85.0 vdd=1.14: f0_ghz=13.045, f7_ghz=14.02, f8_ghz=14.189, f15_ghz=15.485, step78_mhz=168.37
+    tune fast temp=85.0 vdd=1.26: f0_ghz=13.11, f7_ghz=14.101, f8_ghz=14.274, f15_ghz=15.593, step78_mhz=173.1

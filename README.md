@@ -51,9 +51,9 @@ that the dummies load the line only through the buffers' input networks and draw
 
 Every row of signoff/rtwo.toml is judged on the whole circuit with the extracted segment in all
 eight positions of the ring, and the header, bias and detector from their schematics. The table
-gives the `signoff run signoff/rtwo.toml` of the clean-clone `.ci/run` of commit 4dbc72f (SIGNOFF
+gives the `signoff run signoff/rtwo.toml` of the clean-clone `.ci/run` of commit 4be8a1b (SIGNOFF
 OPEN with every miss on the pending list, SIGNOFF PASS for signoff/segment.toml with
-segment_code15 at 15.11, 14.76 and 15.44 GHz, every planted fault caught). The row
+segment_code15 at 15.22, 14.84 and 15.59 GHz, every planted fault caught). The row
 phase_spacing_schematic is the `signoff run signoff/schematic.toml` of the same run (SIGNOFF
 PASS), with the segment from its schematic. A dash is a corner
 at which the row is not run. The status is the sign-off's, and "pending" rows stand in
@@ -61,30 +61,32 @@ signoff/pending with their reason and attempts.
 
 | Row | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|
-| tune_code0, f at code 0 (GHz), limit ≤ 13.3 | 12.72 | 12.30 | 13.18 | extracted | met |
-| tune_code15, f at code 15 (GHz), limit ≥ 14.7 | 15.11 | 14.76 | 15.44 | extracted | met |
-| tune_step78, f8 − f7 (MHz), limit 1 to 250 | 163 | 167 | 156 | extracted | met |
-| phase_spacing, worst spacing at code 15, mean + 3σ of 30 samples (deg), limit ≤ 4 | 3.15 | – | – | extracted | met |
-| phase_spacing_schematic, the same at codes 8 and 15 (deg), limit ≤ 4 | 3.16, 2.90 | – | – | schematic | met |
-| pushing at code 8 (MHz/V), limit ≤ 400 | 837 | 831 | 712 | extracted | pending |
-| pushing_vs_amp, limit ≤ 0.7 (stretch 0.5) | 1.13 | – | – | extracted | pending |
-| ready_time, en to ready (ns), limit ≤ 20 | 11.94 | 16.47 | 9.30 | extracted | met |
-| ready_swing, least node swing after ready (V), limit ≥ 0.6 | 0.868 | 0.801 | 0.888 | extracted | met |
+| tune_code0, f at code 0 (GHz), limit ≤ 13.3 | 12.61 | 12.17 | 13.11 | extracted | met |
+| tune_code0_cold, the same at ff, bcs, 1.26 V, −20 C (GHz), ≤ 13.3 | – | – | 13.26 | extracted | met |
+| tune_code15, f at code 15 (GHz), limit ≥ 14.7 | 15.22 | 14.84 | 15.59 | extracted | met |
+| tune_code15_hot, the same at ss, wcs, 1.14 V, 85 C (GHz), ≥ 14.7 | – | 14.78 | – | extracted | met |
+| tune_step78, f8 − f7 (MHz), limit 1 to 250 | 179 | 183 | 173 | extracted | met |
+| phase_spacing, worst spacing at code 15, mean + 3σ of 30 samples (deg), limit ≤ 4 | 2.56 | – | – | extracted | met |
+| phase_spacing_schematic, the same at codes 8 and 15 (deg), limit ≤ 4 | 3.14, 2.90 | – | – | schematic | met |
+| pushing at code 8 (MHz/V), limit ≤ 400 | 768 | 713 | 688 | extracted | pending |
+| pushing_vs_amp, limit ≤ 0.7 (stretch 0.5) | 1.11 | – | – | extracted | pending |
+| ready_time, en to ready (ns), limit ≤ 20 | 12.46 | 17.93 | 9.43 | extracted | met |
+| ready_swing, least node swing after ready (V), limit ≥ 0.6 | 0.856 | 0.765 | 0.893 | extracted | met |
 | main_typical, good taps, limit 8 | 8 | – | – | extracted | met |
 | main_corners, good taps, limit 8 | 8 | 8 | 8 | extracted | met |
-| supply_power (mW), limit ≤ 30 | 28.49 | – | – | extracted | met |
+| supply_power (mW), limit ≤ 30 | 28.34 | – | – | extracted | met |
 | powerdown_current (µA), limit ≤ 10 | – | – | 0.36 | extracted | met |
-| model_step, largest step (MHz), ≤ 250 | 194 | 203 | 181 | model | met |
-| model_monotonic, smallest step (MHz), ≥ 0 | 120 | 122 | 117 | model | met |
-| model_agreement, code 8 (%), ≤ 2 | 0.47 | 0.50 | 0.35 | model, extracted | met |
-| reverse_recovery, forward over backward after a backward preset (dB), ≥ 20 | 53.7 | 49.4 | 53.8 | extracted | met |
-| amp_gain_slow, forward pair conductance (mS), ≥ 2.2 | – | 4.61 | – | extracted | met |
-| amp_direction, G_b/G_f, ≤ 0.45 | 0.34 | 0.39 | 0.26 | extracted | met |
-| amp_growth_slow, forward growth at code 0 (Np/ns), ≥ 2 | – | 5.62 | – | extracted | met |
-| amp_growth_slow_hot, the same at ss, 85 C (Np/ns), ≥ 2 | – | 1.67 | – | extracted | pending |
-| start_direction, backward over forward growth, ≤ 0.5 | 0.08 | 0.17 | −0.06 | extracted | met |
-| buffer_supply, buffer C against vddr (fF/V), ≤ 1.5 | 0.22 | 0.85 | 0.17 | extracted | met |
-| bias_start_soft, bias_start_ramp, bias_supply (≤ 0.4 %) | 1, 1, 0.17 % | 1, 1, 0.29 % | 1, 1, 0.15 % | schematic | met |
+| model_step, largest step (MHz), ≤ 250 | 218 | 229 | 203 | model | met |
+| model_monotonic, smallest step (MHz), ≥ 0 | 132 | 134 | 128 | model | met |
+| model_agreement, code 8 (%), ≤ 2 | 0.43 | 0.32 | 0.40 | model, extracted | met |
+| reverse_recovery, forward over backward after a backward preset (dB), ≥ 20 | 54.4 | 49.3 | 54.2 | extracted | met |
+| amp_gain_slow, forward pair conductance (mS), ≥ 2.2 | – | 4.28 | – | extracted | met |
+| amp_direction, G_b/G_f, ≤ 0.45 | 0.36 | 0.41 | 0.29 | extracted | met |
+| amp_growth_slow, forward growth at code 0 (Np/ns), ≥ 2 | – | 4.46 | – | extracted | met |
+| amp_growth_slow_hot, the same at ss, 85 C (Np/ns), ≥ 2 | – | 2.12 | – | extracted | met |
+| start_direction, backward over forward growth, ≤ 0.5 | 0.08 | 0.16 | −0.01 | extracted | met |
+| buffer_supply, buffer C against vddr (fF/V), ≤ 1.5 | 0.19 | 0.27 | 0.29 | extracted | met |
+| bias_start_soft, bias_start_ramp, bias_supply (≤ 0.4 %) | 1, 1, 0.17 % | 1, 1, 0.24 % | 1, 1, 0.15 % | schematic | met |
 | detect_open_vref, detect_zero_vref, detect_en_pulse | met | met | met | schematic | met |
 | detect_trip, trip (V), ≥ 0.65 | 0.682 | 0.662 | 0.735 | schematic | met |
 | detect_trip_mismatch, 30 samples (V), ≥ 0.65 | 0.622 to 0.776 | – | – | schematic | pending |
@@ -96,9 +98,9 @@ extracted one. The model rows come from the model bench, which fits the behaviou
 `rtwo/model.py` to the ring's small-signal resonances and three transients of the whole circuit
 on the extracted segment at the corner being judged, and compares its code 8 with the
 transistor run of code 8. At ss and 85 C, outside the sign-off corners, the ring grows at
-1.67 Np/ns but settles at only 0.48 Vpp at code 0 and ready does not rise within the 18.5 ns of
-the run (one start-up run of 4dbc72f on the extracted segment, `signoff sim signoff/rtwo.toml
-startup --corner slow --at temp=85`).
+2.12 Np/ns (amp_growth_slow_hot) but settles at only 0.50 Vpp at code 0 and ready does not rise
+within the 21 ns of the run (one start-up run of the design of 4be8a1b on the extracted segment,
+`signoff sim signoff/rtwo.toml startup --corner slow --at temp=85`).
 
 ## Layout
 
@@ -117,10 +119,11 @@ detector are simulated from their schematics.
 
 ## Cost
 
-The clean-clone `.ci/run` of 4dbc72f took 1884 s on 8 cores and 212 core-minutes of user time
-(`time .ci/run`), over the 160 core-minutes that a 2-core machine allows, so `ci_cpu` stands on
-the pending list. Runs of the same work have differed by a fifth in user time on this shared
-machine. The phase bench's 30 samples on the extracted segment take about 62 core-minutes, and
+The clean-clone `.ci/run` of 4be8a1b took 2527 s on 8 cores and 217 core-minutes of user time
+(`time .ci/run`), while design runs shared the machine, over the 160 core-minutes that a 2-core
+machine allows, so `ci_cpu` stands on the pending list. Runs of the same work have differed by a
+fifth in user time on this shared machine. The rows tune_code0_cold and tune_code15_hot add two
+tune runs of about 7 core-minutes each. The phase bench's 30 samples on the extracted segment take about 62 core-minutes, and
 signoff/schematic.toml adds 60 phase runs on the schematic, about 52 core-minutes (about 52 s
 each in a run of their own).
 
@@ -140,6 +143,7 @@ make plots       # datasheet plots from the last sign-off run and the record swe
 make split       # pushing split into bias, buffers and ring at the three corners (design run)
 make power-split # supply power of each part on the extracted segment at typical (design run)
 make crossings   # each block's shortest bench at the crossings of the ranges (design run)
+make tune-crossings    # codes 0 and 15 at 1.14 and 1.26 V, -20 and 85 C at each corner (design run)
 make sweep       # all 16 codes at the three corners against the model's table (record)
 make startup-seeds     # start-up at slow over eight noise seeds (record)
 make startup-mismatch  # start-up at slow over ten mismatch samples (record)
