@@ -119,9 +119,9 @@ detector are simulated from their schematics.
 
 ## Cost
 
-The clean-clone `.ci/run` of 4be8a1b took 2527 s on 8 cores and 217 core-minutes of user time
-(`time .ci/run`), while design runs shared the machine, over the 160 core-minutes that a 2-core
-machine allows, so `ci_cpu` stands on the pending list. Runs of the same work have differed by a
+The clean-clone `.ci/run` of 99de8c1 took 1759 s on 8 cores and 196 core-minutes of user time
+(`time .ci/run`), over the 160 core-minutes that a 2-core machine allows, so `ci_cpu` stands on
+the pending list; its figures are those of 4be8a1b in the tables above. Runs of the same work have differed by a
 fifth in user time on this shared machine. The rows tune_code0_cold and tune_code15_hot add two
 tune runs of about 7 core-minutes each. The phase bench's 30 samples on the extracted segment take about 62 core-minutes, and
 signoff/schematic.toml adds 60 phase runs on the schematic, about 52 core-minutes (about 52 s
