@@ -245,8 +245,9 @@ segment. A dash is a corner at which the row is not run.
 The rows that are missed stand on the project's pending list with their attempts
 (``signoff/pending``, ``doc/design_notes.rst``). The line swings 0.78 to 0.96 Vpp at codes 0 and
 15 at every corner (tune runs of the same design), with the peaks within 0.10 to 0.20 V of the
-rails (pushing bench), so the swing follows the supply and sets the pushing. The detector raises ready 4 to 5 ns after the swing has crossed
-its trip, by which time the swing has settled. At ss and 85 C, outside the judged corners, the
+rails (pushing bench), so the swing follows the supply and sets the pushing. The detector raises ready 4.0, 5.3
+and 3.4 ns after the swing has crossed its trip at tt, slow and fast (the start-up runs' segment 0
+swing read against the detect bench's trip), by which time the swing has settled. At ss and 85 C, outside the judged corners, the
 ring grows at 2.12 Np/ns but settles at only 0.50 Vpp at code 0, below the trip, so ready does
 not rise there (one start-up run of 21 ns on the extracted segment of 4be8a1b, amp bench for the
 growth).
@@ -353,8 +354,8 @@ Power-down
 Ready
   ready is gated by en. It rises once the swing at segment 0 has crossed the trip level, 0.68,
   0.66 and 0.74 Vpp at tt, slow and fast with vref at 0.072 V, and a 3 ns en-low pulse clears
-  it while the swing is large (detect bench). It rises 4 to 5 ns after the swing has crossed
-  the trip.
+  it while the swing is large (detect bench). It rises 3.4 to 5.3 ns after the swing has crossed
+  the trip (the start-up runs of the same CI run, extracted segment).
 
 vref open or at 0 V
   With vref open, ready stays below 3.6 mV while the swing is ramped to 1.2 Vpp. With vref at

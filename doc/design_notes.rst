@@ -351,7 +351,9 @@ the 2.52 um mirror the same check reads 4.11 against 6.54 nepers per ns, 12.20 a
 at code 0 and 14.09 against 15.58 GHz at code 15 (one-off amp bench runs), so with the kit's
 full gate charge the small-signal frequency at code 15 already lies below the 14.7 GHz of the
 row at tt. With the tap buffer of 4dbc72f it reads 4.11 against 6.52 nepers per ns, 12.18
-against 13.09 GHz and 14.05 against 15.54 GHz.
+against 13.09 GHz and 14.05 against 15.54 GHz. With the rppd reference and the 2.75 um bank
+units of 159b5d8 it reads 3.74 against 5.88 nepers per ns, 12.11 against 12.96 GHz and 14.17
+against 15.64 GHz (one-off amp bench run on d2ade26 against its clean-clone CI run).
 
 Amplitude through the PMOS in triode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -683,8 +685,19 @@ fast. The growth at ss, 85 C is 2.12 Np/ns, 4.46 at slow; ready rises at 12.5, 1
 with 0.856, 0.765 and 0.893 Vpp at the least ring node; the supply power is 28.34 mW at tt;
 pushing reads 768, 713 and 688 MHz/V (837, 831 and 712 before) and 1.11 against the
 amplifier-placed banks (1.13). The model's largest step is 229 MHz at slow, against 203
-before. The start-up and pushing runs at slow were lengthened for the later ready and the
-slower settling at cold (benches/startup.sp, benches/pushing.sp).
+before.
+
+Two failures met on the way:
+
+- With bit 0 at 2.85 um the kit's DRC found two Metal5 gaps of less than 0.21 um (M5.b) between
+  the bottom plates of bit 0 and bit 1, whose centres stay 4.2 um apart. Bit 0 is now 2.83 um,
+  which clears the rule and changes its capacitance by about 1.4 %.
+- In the first clean-clone run of this change (159b5d8) ready at slow rose at about 17.9 ns,
+  inside the last nanosecond of the 18.5 ns start-up run, so the post found too few cycles after
+  it, and the pushing pair at slow still drifted by 0.54 MHz between its last two windows at 6
+  ns, against 0.4. The lower current at cold starts the ring later and settles it more slowly.
+  The start-up run at slow is now 21 ns long and the pushing runs there 7.5 ns
+  (benches/startup.sp, benches/pushing.sp); the pushing pair then settles at 5 ns.
 
 Recorded attempts on open rows
 ------------------------------

@@ -58,6 +58,12 @@ def test_line_inductance_matches_the_netlists():
     ring = (ROOT / "netlist/rtwo_ring.spice").read_text()
     line = (ROOT / "netlist/rtwo_tl.spice").read_text()
     assert ring.count("lseg=195") == 2
+    # the amp and loss benches build their own segment and route, so they carry the length too
+    amp = (ROOT / "benches/amp.sp").read_text()
+    loss = (ROOT / "benches/loss.sp").read_text()
+    assert amp.count("rtwo_route len=390") == 2
+    assert ".param up=1 fline=14e9 lseg=195 " in loss
+    assert model.SEG_LEN_UM == 195.0
     assert "lself={60p*scale}" in line and "kpn lp ln 0.35" in line
     assert model.L_SEG == pytest.approx(60e-12 * 1.95 * 0.65)
 
