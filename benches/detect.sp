@@ -101,7 +101,8 @@ if zero_peak < low
 end
 
 * TRIP LEVEL
-* The ramp rises 0.021 Vpp per ns, so the detector delay overstates the trip level by up to 0.08 Vpp.
+* The ramp rises 0.021 Vpp per ns, so trip_vpp is the swing reached when ready rises and
+* includes the detector's delay; a steady smaller swing also raises ready, later.
 let trip_vpp = 99
 meas tran ready_d_peak max v(ready_d) from=2n to=30n
 if ready_d_peak > half

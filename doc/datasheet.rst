@@ -57,7 +57,8 @@ Pins
      - 1.14 to 1.26 V
    * - en
      - in
-     - high runs the ring, low powers it down
+     - high runs the ring, low powers it down; held low until vdd has settled, since en rising
+       with the supply lets ready rise before the ring swings
    * - code[3:0]
      - in
      - tuning code; code 0 is the lowest frequency and a set bit takes its capacitors off the line
@@ -93,7 +94,9 @@ Operating conditions
    * - vref
      - 0.072 V through 50 ohm
    * - en and code
-     - through 50 ohm with 50 ps edges; the code is meant to be set before en rises (see below)
+     - through 50 ohm with 50 ps edges; en is held low until vdd has settled, since en rising
+       with the supply lets ready rise before the ring swings; the code is meant to be set before
+       en rises (see below)
 
 Results
 -------
@@ -101,7 +104,11 @@ Results
 Every figure below comes from the clean-clone CI run of commit 4be8a1b (``signoff run
 signoff/rtwo.toml``, and ``signoff run signoff/schematic.toml`` for the row on the schematic),
 the third revision, unless its source says otherwise. "Extracted" means the whole circuit with the extracted segment in all eight positions of
-the ring and the header, bias and detector from their schematics. "Model" means the behavioural
+the ring and the header, bias and detector from their schematics. The extracted segment is the
+merged netlist, in which each drawn device is the kit's multi-finger device, with the
+pre_layout=0 that the extraction writes. Magic's per-finger netlist, simulated as it stands,
+runs lower and misses 14.7 GHz at code 15 (14.10, 13.81 and 14.40 GHz at tt, slow and fast in a
+one-off tune run on the design of acfd44b). "Model" means the behavioural
 model of ``rtwo/model.py``, fitted by the model bench at the same corner on the extracted
 segment. A dash is a corner at which the row is not run.
 
@@ -223,7 +230,8 @@ segment. A dash is a corner at which the row is not run.
      - 54.2
      - extracted
      - met
-   * - Detector trip, single-ended swing (at least 0.65 Vpp)
+   * - Detector trip, single-ended swing when ready rose on a swing ramped at 21 mV/ns (detect
+       bench); a steady smaller swing also raises ready, later (at least 0.65 Vpp)
      - 0.682
      - 0.662
      - 0.735
@@ -246,11 +254,11 @@ The rows that are missed stand on the project's pending list with their attempts
 (``signoff/pending``, ``doc/design_notes.rst``). The line swings 0.78 to 0.96 Vpp at codes 0 and
 15 at every corner (tune runs of the same design), with the peaks within 0.10 to 0.20 V of the
 rails (pushing bench), so the swing follows the supply and sets the pushing. The detector raises ready 4.0, 5.3
-and 3.4 ns after the swing has crossed its trip at tt, slow and fast (the start-up runs' segment 0
-swing read against the detect bench's trip), by which time the swing has settled. At ss and 85 C, outside the judged corners, the
-ring grows at 2.12 Np/ns but settles at only 0.50 Vpp at code 0, below the trip, so ready does
-not rise there (one start-up run of 21 ns on the extracted segment of 4be8a1b, amp bench for the
-growth).
+and 3.4 ns after the swing has crossed the detect bench's trip at tt, slow and fast (the start-up
+runs' segment 0 swing read against that trip), by which time the swing has settled. At ss and 85 C,
+outside the judged corners, the ring grows at 2.12 Np/ns but settles at only 0.50 Vpp at code 0,
+and ready does not rise within the 21 ns of the run (one start-up run on the extracted segment of
+4be8a1b, amp bench for the growth).
 
 The model's pushing coefficient k_push, from code 8 at vdd and vdd + 20 mV, is 0.054, 0.055
 and 0.046 per volt at tt, slow and fast (753, 745 and 657 MHz/V at code 8). Its tap offsets from
@@ -352,10 +360,11 @@ Power-down
   is 0.36 uA at fast and hot (leak bench).
 
 Ready
-  ready is gated by en. It rises once the swing at segment 0 has crossed the trip level, 0.68,
-  0.66 and 0.74 Vpp at tt, slow and fast with vref at 0.072 V, and a 3 ns en-low pulse clears
-  it while the swing is large (detect bench). It rises 3.4 to 5.3 ns after the swing has crossed
-  the trip (the start-up runs of the same CI run, extracted segment).
+  ready is gated by en. On the detect bench, with vref at 0.072 V, ready rose at a swing of
+  0.68, 0.66 and 0.74 Vpp at tt, slow and fast on a swing ramped at 21 mV/ns; a steady smaller
+  swing also raises ready, later. A 3 ns en-low pulse clears it while the swing is large (detect
+  bench). In the start-up runs it rises 3.4 to 5.3 ns after the swing at segment 0 has crossed
+  the detect bench's level (the same CI run, extracted segment).
 
 vref open or at 0 V
   With vref open, ready stays below 3.6 mV while the swing is ramped to 1.2 Vpp. With vref at

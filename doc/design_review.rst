@@ -319,3 +319,9 @@ Findings of the review of the drawn second revision
      - minor
      - rppd reference; bank units 2.75 um, switches 14.4 um; segment 195 um.
      - ``tune_code0_cold``, ``tune_code15_hot``
+   * - Documents wider than the runs
+     - en rising with vdd raises ready early; a steady sub-trip swing raises ready; per-finger
+       netlist misses 14.7 GHz.
+     - minor
+     - en held low until vdd settles; trip tied to its ramp; merged netlist named.
+     - datasheet, README

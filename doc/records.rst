@@ -92,7 +92,8 @@ corner of amp_growth_slow_hot, and ff_cold_high is not the bcs corner of tune_co
 - The buffer's capacitance against supply in the amp bench reaches 1.62 fF/V at ss_hot and 1.58
   at ss_passives_bcs, over the 1.5 of buffer_supply. The buf bench's own figure reaches 2.8 fF/V
   at ss_hot.
-- The detector trips between 0.64 and 0.75 Vpp, so at ff_cold_high it trips below 0.65 Vpp.
+- On the detect bench's ramp of 21 mV/ns the detector trips between 0.64 and 0.75 Vpp, so at
+  ff_cold_high it trips below 0.65 Vpp.
 - No start-up run is part of this target. A start-up run at the slow corner at 85 C settled at
   0.50 Vpp at code 0 and ready did not rise in 21 ns (extracted segment, design of 4be8a1b).
 
@@ -303,8 +304,8 @@ Failed runs:
   build/records/startup-mismatch/draw4/spec/mismatch/slow_sample_40001/post.log
 
 In the three samples that never become ready the ring runs forward at the end of the run. Samples
-20001 and 30001 settle at 0.594 and 0.626 V on every node, below the detector's trip, and sample
-40001 is still growing through 0.23 V, so its start is the slowest. A signal meant for xargs stopped
+20001 and 30001 settle at 0.594 and 0.626 V on every node and ready does not rise within the run,
+and sample 40001 is still growing through 0.23 V, so its start is the slowest. A signal meant for xargs stopped
 make after draw 1. Draws 2 and 3 ran on to their end, draw 4 ran as the same job with ``-j 2``, and
 the report step was then run on its own.
 

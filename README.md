@@ -41,7 +41,7 @@ that the dummies load the line only through the buffers' input networks and draw
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.14 to 1.26 V |
-| en | in | 1 runs the ring, 0 powers it down |
+| en | in | 1 runs the ring, 0 powers it down; held low until vdd has settled, since en rising with the supply lets ready rise before the ring swings |
 | code[3:0] | in | tuning code, 0 is the lowest frequency, a set bit removes its capacitor |
 | vref | in | detector threshold from the bench, 0.072 V at every corner; open means never ready |
 | ready | out | rises once the ring swing crosses the trip level, holds through short dips, low whenever en is low |
@@ -88,7 +88,7 @@ signoff/pending with their reason and attempts.
 | buffer_supply, buffer C against vddr (fF/V), ≤ 1.5 | 0.19 | 0.27 | 0.29 | extracted | met |
 | bias_start_soft, bias_start_ramp, bias_supply (≤ 0.4 %) | 1, 1, 0.17 % | 1, 1, 0.24 % | 1, 1, 0.15 % | schematic | met |
 | detect_open_vref, detect_zero_vref, detect_en_pulse | met | met | met | schematic | met |
-| detect_trip, trip (V), ≥ 0.65 | 0.682 | 0.662 | 0.735 | schematic | met |
+| detect_trip, swing when ready rose on a swing ramped at 21 mV/ns (detect bench) (V), ≥ 0.65; a steady smaller swing also raises ready, later | 0.682 | 0.662 | 0.735 | schematic | met |
 | detect_trip_mismatch, 30 samples (V), ≥ 0.65 | 0.622 to 0.776 | – | – | schematic | pending |
 | detect_trip_fraction, ≤ 0.85 | 1.00 | 1.00 | 1.00 | extracted | pending |
 
@@ -111,11 +111,20 @@ with the P and N halves mirrored about the centre line, 15 identical bank units 
 its own switch, and two identical buffers. The line and stub sections stay outside the cell.
 `signoff run signoff/segment.toml` checks it with the kit's KLayout DRC deck and Magic and netgen
 LVS. Magic's extraction gives one device a finger; `layout/merge_fingers.py` merges parallel
-fingers into one device each, keeping every parasitic capacitor, and the sign-off simulates that
+fingers into one device each and keeps every parasitic capacitor, and the sign-off simulates that
 netlist (`extracted` in the configuration, which signoff checks against the schematic and against
-Magic's capacitance). signoff/rtwo.toml and signoff/segment.toml place that netlist in all eight
-segments of the ring, and signoff/schematic.toml the segment's schematic. The header, bias and
-detector are simulated from their schematics.
+Magic's capacitance). The merge changes the devices as well as the run time: each drawn device
+becomes one device of the kit's multi-finger model, whose outer fringe capacitance is counted once
+(cfrw divided by ng in the kit's parameters), where Magic's netlist gives every finger a device of
+its own with that capacitance in full. Magic's per-finger netlist, simulated as it stands, runs
+lower and misses 14.7 GHz at code 15: 14.10, 13.81 and 14.40 GHz at tt, slow and fast against
+15.22, 14.84 and 15.59 merged (segment_code15 of the CI run above); the per-finger figures are
+one-off `signoff sim` runs of the tune15 bench of signoff/segment.toml on the design of acfd44b,
+with `extracted` set to build/extracted/rtwo_seg.spice. The extracted figures hold for the merged
+netlist, with the pre_layout=0 that the extraction writes; the pending row extraction_pre_layout
+gives the other setting. signoff/rtwo.toml and signoff/segment.toml place that netlist in all
+eight segments of the ring, and signoff/schematic.toml the segment's schematic. The header, bias
+and detector are simulated from their schematics.
 
 ## Cost
 
