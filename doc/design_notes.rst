@@ -682,10 +682,9 @@ The clean-clone CI run of 4be8a1b (extracted segment) reads code 0 at 13.255 GHz
 and 13.110 at fast, and code 15 at 14.780 GHz at ss, 85 C and 14.839 at slow. At tt the range
 is 12.611 to 15.219 GHz, and the step from code 7 to 8 is 179, 183 and 173 MHz at tt, slow and
 fast. The growth at ss, 85 C is 2.12 Np/ns, 4.46 at slow; ready rises at 12.5, 17.9 and 9.4 ns,
-with 0.856, 0.765 and 0.893 Vpp at the least ring node; the supply power is 28.34 mW at tt;
-pushing reads 768, 713 and 688 MHz/V (837, 831 and 712 before) and 1.11 against the
-amplifier-placed banks (1.13). The model's largest step is 229 MHz at slow, against 203
-before.
+with 0.856, 0.765 and 0.893 Vpp at the least ring node; the supply power is 28.34 mW at tt.
+The model's largest step is 229 MHz at slow, against 203 before. Pushing is in the recorded
+attempts below.
 
 Two failures met on the way:
 
@@ -753,9 +752,9 @@ amplifier-placed banks, higher than in the first attempt because the swing now r
 note on growth). The trip over 30 samples runs from 0.622 to 0.776 Vpp and the trip fraction is
 1.00 at every corner (third attempts of those rows).
 
-
-Third revision after the reference and bank change of the note on the tuning range, made for
-the tuning rows and not counted as an attempt on these (clean-clone CI run of 4be8a1b, extracted
-segment). Growth at ss, 85 C 2.12 Np/ns, which meets its row. Pushing 768, 713 and 688 MHz/V and 1.11 against the
-amplifier-placed banks. The detector is unchanged: the trip over 30 samples runs from 0.622 to
-0.776 Vpp and the trip fraction is 0.997 to 0.999.
+Third revision after the reference and bank change of the note on the tuning range, made for the
+tuning rows and not counted as an attempt on these (clean-clone CI run of 4be8a1b, extracted
+segment). Growth at ss, 85 C 2.12 Np/ns, which meets its row. Pushing 768, 713 and 688 MHz/V and
+1.11 against the amplifier-placed banks, against 837, 831 and 712 MHz/V and 1.13 before it
+(clean-clone CI run of 4dbc72f). The detector is unchanged: the trip over 30 samples runs from
+0.622 to 0.776 Vpp and the trip fraction is 0.997 to 0.999.

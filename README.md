@@ -88,7 +88,7 @@ signoff/pending with their reason and attempts.
 | buffer_supply, buffer C against vddr (fF/V), ≤ 1.5 | 0.19 | 0.27 | 0.29 | extracted | met |
 | bias_start_soft, bias_start_ramp, bias_supply (≤ 0.4 %) | 1, 1, 0.17 % | 1, 1, 0.24 % | 1, 1, 0.15 % | schematic | met |
 | detect_open_vref, detect_zero_vref, detect_en_pulse | met | met | met | schematic | met |
-| detect_trip, swing when ready rose on a swing ramped at 21 mV/ns (detect bench) (V), ≥ 0.65; a steady smaller swing also raises ready, later | 0.682 | 0.662 | 0.735 | schematic | met |
+| detect_trip, swing at which ready rose on the detect bench's 21 mV/ns ramp (V), ≥ 0.65; a steady smaller swing also raises ready, later | 0.682 | 0.662 | 0.735 | schematic | met |
 | detect_trip_mismatch, 30 samples (V), ≥ 0.65 | 0.622 to 0.776 | – | – | schematic | pending |
 | detect_trip_fraction, ≤ 0.85 | 1.00 | 1.00 | 1.00 | extracted | pending |
 
@@ -128,13 +128,13 @@ and detector are simulated from their schematics.
 
 ## Cost
 
-The clean-clone `.ci/run` of 99de8c1 took 1759 s on 8 cores and 196 core-minutes of user time
+The clean-clone `.ci/run` of a22b8f5 took 1884 s on 8 cores and 209 core-minutes of user time
 (`time .ci/run`), over the 160 core-minutes that a 2-core machine allows, so `ci_cpu` stands on
-the pending list; its figures are those of 4be8a1b in the tables above. Runs of the same work have differed by a
-fifth in user time on this shared machine. The rows tune_code0_cold and tune_code15_hot add two
-tune runs of about 7 core-minutes each. The phase bench's 30 samples on the extracted segment take about 62 core-minutes, and
-signoff/schematic.toml adds 60 phase runs on the schematic, about 52 core-minutes (about 52 s
-each in a run of their own).
+the pending list. Runs of the same work have differed by a fifth in user time on this shared
+machine (196 core-minutes for 99de8c1). The rows tune_code0_cold and tune_code15_hot add two tune
+runs of about 7 core-minutes each. The phase bench's 30 samples on the extracted segment take
+about 62 core-minutes, and signoff/schematic.toml adds 60 phase runs on the schematic, about 52
+core-minutes (about 52 s each in a run of their own).
 
 ## Use
 
