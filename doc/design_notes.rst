@@ -688,9 +688,12 @@ attempts below.
 
 Two failures met on the way:
 
-- With bit 0 at 2.85 um the kit's DRC found two Metal5 gaps of less than 0.21 um (M5.b) between
-  the bottom plates of bit 0 and bit 1, whose centres stay 4.2 um apart. Bit 0 is now 2.83 um,
-  which clears the rule and changes its capacitance by about 1.4 %.
+- The unit pitch is 4.2 um and a 2.75 um capacitor's bottom plate is 3.95 um wide, so a larger
+  bit 0 narrows the gap to bit 1's plate. At 2.85 um the gap fell under the 0.21 um of M5.b.
+  At 2.83 um it was 0.21 um, under the 0.24 um that M5.e asks beside lines wider than 0.39 um,
+  which the kit's deck does not report between two wide lines. Bit 0 is now 2.83 um, about 1.4 %
+  less capacitance than at 2.85, and its capacitor sits 0.04 um toward the centre line, so every
+  gap between plates is 0.25 um (``make wide-space``).
 - In the first clean-clone run of this change (159b5d8) ready at slow rose at about 17.9 ns,
   inside the last nanosecond of the 18.5 ns start-up run, so the post found too few cycles after
   it, and the pushing pair at slow still drifted by 0.54 MHz between its last two windows at 6

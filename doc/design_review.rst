@@ -325,3 +325,9 @@ Findings of the review of the drawn second revision
      - minor
      - en held low until vdd settles; trip tied to its ramp; merged netlist named.
      - datasheet, README
+   * - Space between wide bank plates
+     - Bit 0's and bit 1's Metal5 plates 0.21 um apart against 0.24 um (M5.e), which the kit's deck
+       does not report between two wide lines.
+     - blocker
+     - Bit 0's capacitor 0.04 um toward the centre line, 0.25 um gap.
+     - ``make wide-space``, segment drc

@@ -1,7 +1,7 @@
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout
+.PHONY: layout wide-space
 layout: build/layout/rtwo_seg.gds build/extracted/rtwo_seg_merged.spice
 
 # Magic draws the cell, then KLayout adds the resistor implant layers that Magic leaves out.
@@ -27,3 +27,7 @@ build/layout/extract.toml: layout/layout.mk
 build/extracted/rtwo_seg_merged.spice: build/layout/rtwo_seg.gds build/cells/rtwo_seg.spice layout/merge_fingers.py build/layout/extract.toml
 	signoff extract build/layout/extract.toml rtwo_seg
 	$(PYTHON) layout/merge_fingers.py build/extracted/rtwo_seg.spice $@
+
+# The kit's deck does not report a space between two wide lines (M1.e, M1.f, Mn.e, Mn.f).
+wide-space: build/layout/rtwo_seg.gds layout/wide_space.py
+	$(PYTHON) layout/wide_space.py $< rtwo_seg

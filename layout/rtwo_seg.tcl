@@ -328,6 +328,10 @@ proc bank_half {yt} {
         set nf $bank(sw_nf)
         set wf [snap [expr {[lindex $bank(sw_w) $bit] / $nf}]]
         set xfirst [expr {$bank(x0) + ($unit + 0.5) * $bank(pitch)}]
+        # A plate larger than the last bit's sits toward the centre line by half the difference,
+        # so that its bottom plate keeps the 0.25 um gap of the others to the next bit's
+        # (M5.e asks 0.24 um beside a line wider than 0.39 um over a run of more than 1 um).
+        set dxcap [expr {($size - [lindex $bank(cap) end]) / 2.0}]
 
         # bias resistors under the first unit
         set xrg [expr {$xfirst - 1.2}]
@@ -358,7 +362,7 @@ proc bank_half {yt} {
             rect metal2 [expr {$xg - 0.13}] $ygb [expr {$xg + 0.13}] $yg
             stack [sx $ux] [expr {$ydb + 0.2}] 2 5
             set ycap [expr {$ymim + $size / 2.0}]
-            cap xc$tag$unit [sx $ux] $ycap $size
+            cap xc$tag$unit [sx [expr {$ux - $dxcap}]] $ycap $size
             mrect metal5 [expr {$ux - 0.2}] [expr {$ydb + 0.2}] [expr {$ux + 0.2}] [expr {$ymim - 0.3}]
             set xlast $ux
             incr unit

@@ -110,7 +110,9 @@ The segment cell rtwo_seg is drawn by `layout/rtwo_seg.tcl` in Magic from the ki
 with the P and N halves mirrored about the centre line, 15 identical bank units a side each with
 its own switch, and two identical buffers. The line and stub sections stay outside the cell.
 `signoff run signoff/segment.toml` checks it with the kit's KLayout DRC deck and Magic and netgen
-LVS. Magic's extraction gives one device a finger; `layout/merge_fingers.py` merges parallel
+LVS. The deck reports no space between two wide lines, so `make wide-space`, which CI runs,
+measures those spaces (M1.e, M1.f, Mn.e and Mn.f) on the drawn cell, and the pending row
+drc_wide_space stays open. Magic's extraction gives one device a finger; `layout/merge_fingers.py` merges parallel
 fingers into one device each and keeps every parasitic capacitor, and the sign-off simulates that
 netlist (`extracted` in the configuration, which signoff checks against the schematic and against
 Magic's capacitance). The merge changes the devices as well as the run time: each drawn device
@@ -146,6 +148,7 @@ list (`signoff/pending`).
 ```
 make             # leaf netlists from xschem, the segment's GDS and its merged extraction
 make test        # tests of the Python measurements and the model
+make wide-space  # spaces between two wide lines of the drawn segment, which the kit's deck does not report
 make demo        # frequency and taps at typical from the tune bench, about 4 minutes
 make startup     # start-up from power-down at typical
 make plots       # datasheet plots from the last sign-off run and the record sweep (needs matplotlib)
@@ -167,8 +170,8 @@ them. doc/datasheet.rst is the datasheet.
 phase and trip benches over 30 mismatch samples. `signoff run signoff/segment.toml` checks the
 drawn segment. `signoff run signoff/schematic.toml` holds the phase spacing on the schematic at
 typical, where the specification sets it, at codes 8 and 15 over 30 mismatch samples each.
-`.ci/run` installs what it uses, builds from source, runs the tests and the three sign-off
-configurations, and prints the pending list.
+`.ci/run` installs what it uses, builds from source, runs the wide-line space check, the tests
+and the three sign-off configurations, and prints the pending list.
 
 The ring benches other than startup begin with en high, preset the line's common mode to the
 value it oscillates at (`benches/preset.spice`) and the rotation with a 0.2 ns burst of 14 GHz
@@ -186,7 +189,7 @@ drift common to both drops out of the difference.
 |---|---|
 | xschem/ | leaf schematics and symbols: rtwo_amp, rtwo_bank, rtwo_buf, rtwo_header, rtwo_bias, rtwo_detect |
 | netlist/ | SPICE levels: rtwo_tl (line, stub and route sections), rtwo_seg, rtwo_ring, rtwo_top |
-| layout/ | the segment's Magic script, its GDS fix-up, its picture and the finger merge |
+| layout/ | the segment's Magic script, its GDS fix-up, its picture, the finger merge and the wide-line space check |
 | benches/ | ngspice testbenches, the shared fixture with source impedances and mixer loads |
 | rtwo/ | Python measurements of the ring benches, the behavioural model and its bench, the record tables and the plots |
 | records/ | configurations of the design runs outside CI |
