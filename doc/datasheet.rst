@@ -101,7 +101,7 @@ Operating conditions
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit 4be8a1b (``signoff run
+Every figure below comes from the clean-clone CI run of commit bb77601 (``signoff run
 signoff/rtwo.toml``, and ``signoff run signoff/schematic.toml`` for the row on the schematic),
 the third revision, unless its source says otherwise. "Extracted" means the whole circuit with the extracted segment in all eight positions of
 the ring and the header, bias and detector from their schematics. The extracted segment is the
@@ -153,7 +153,7 @@ segment. A dash is a corner at which the row is not run.
      - extracted
      - met
    * - Worst tap spacing error at code 15, 3 sigma of 30 mismatch samples (at most 4 degrees)
-     - 2.56
+     - 3.25
      - –
      - –
      - extracted
@@ -207,21 +207,21 @@ segment. A dash is a corner at which the row is not run.
      - extracted
      - met
    * - Largest step of the 16-code table (at most 250 MHz)
-     - 218
-     - 229
-     - 203
+     - 217
+     - 228
+     - 201
      - model
      - met
    * - Smallest step of the 16-code table (above 0)
-     - 132
-     - 134
-     - 128
+     - 131
+     - 133
+     - 127
      - model
      - met
    * - Model against transistors at code 8 (at most 2 %)
-     - 0.43
-     - 0.32
-     - 0.40
+     - 0.44
+     - 0.34
+     - 0.41
      - model and extracted
      - met
    * - Forward over backward wave after a backward preset (at least 20 dB)
@@ -261,7 +261,7 @@ and ready does not rise within the 21 ns of the run (one start-up run on the ext
 4be8a1b, amp bench for the growth).
 
 The model's pushing coefficient k_push, from code 8 at vdd and vdd + 20 mV, is 0.054, 0.055
-and 0.046 per volt at tt, slow and fast (753, 745 and 657 MHz/V at code 8). Its tap offsets from
+and 0.046 per volt at tt, slow and fast (753, 745 and 655 MHz/V at code 8). Its tap offsets from
 the nominal k x 45 degrees are at most 0.28 degrees at every corner, without mismatch.
 
 Tuning table
@@ -281,65 +281,65 @@ transistor run of code 8 at each corner (13.818, 13.397 and 14.274 GHz).
      - slow
      - fast
    * - 0
-     - 12.715
-     - 12.249
-     - 13.214
+     - 12.716
+     - 12.250
+     - 13.216
    * - 1
      - 12.847
      - 12.383
-     - 13.342
+     - 13.343
    * - 2
-     - 12.979
-     - 12.517
+     - 12.980
+     - 12.518
      - 13.471
    * - 3
-     - 13.120
+     - 13.119
      - 12.660
      - 13.606
    * - 4
-     - 13.262
-     - 12.806
-     - 13.743
+     - 13.263
+     - 12.807
+     - 13.745
    * - 5
      - 13.412
-     - 12.959
-     - 13.887
+     - 12.960
+     - 13.888
    * - 6
-     - 13.563
-     - 13.114
-     - 14.032
+     - 13.564
+     - 13.115
+     - 14.033
    * - 7
      - 13.723
      - 13.279
      - 14.185
    * - 8
-     - 13.877
-     - 13.441
-     - 14.330
+     - 13.879
+     - 13.442
+     - 14.332
    * - 9
-     - 14.049
-     - 13.618
-     - 14.493
+     - 14.050
+     - 13.619
+     - 14.494
    * - 10
-     - 14.223
-     - 13.798
-     - 14.659
+     - 14.224
+     - 13.799
+     - 14.660
    * - 11
      - 14.408
      - 13.990
      - 14.833
    * - 12
-     - 14.597
-     - 14.188
-     - 15.012
+     - 14.599
+     - 14.189
+     - 15.014
    * - 13
-     - 14.798
-     - 14.397
-     - 15.200
+     - 14.799
+     - 14.398
+     - 15.201
    * - 14
-     - 15.001
-     - 14.610
-     - 15.391
+     - 15.002
+     - 14.611
+     - 15.392
    * - 15
      - 15.219
      - 14.839

@@ -635,6 +635,11 @@ Three other changes were tried in the one-off deck and not kept:
 With both changes kept, the phase bench over 30 samples at tt gives 3.16 degrees at code 8 and
 2.90 at code 15 on the schematic, and 3.15 at code 15 on the extracted segment.
 
+On the extracted segment the row has since read 2.56 degrees (clean-clone CI run of 4be8a1b) and
+3.25 (that of bb77601). Between those two runs only bit 0's capacitor moved, by 0.04 um, and the
+merged netlists hold the same 101 devices with the same sizes and nets. Magic's extraction lists
+them in another order, so the 30 seeded samples draw other offsets for each device.
+
 Tuning range from -20 to 85 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The sign-off's fast corner is hot and its slow corner cold, and the specification's range is -20

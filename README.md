@@ -51,7 +51,7 @@ that the dummies load the line only through the buffers' input networks and draw
 
 Every row of signoff/rtwo.toml is judged on the whole circuit with the extracted segment in all
 eight positions of the ring, and the header, bias and detector from their schematics. The table
-gives the `signoff run signoff/rtwo.toml` of the clean-clone `.ci/run` of commit 4be8a1b (SIGNOFF
+gives the `signoff run signoff/rtwo.toml` of the clean-clone `.ci/run` of commit bb77601 (SIGNOFF
 OPEN with every miss on the pending list, SIGNOFF PASS for signoff/segment.toml with
 segment_code15 at 15.22, 14.84 and 15.59 GHz, every planted fault caught). The row
 phase_spacing_schematic is the `signoff run signoff/schematic.toml` of the same run (SIGNOFF
@@ -66,7 +66,7 @@ signoff/pending with their reason and attempts.
 | tune_code15, f at code 15 (GHz), limit ≥ 14.7 | 15.22 | 14.84 | 15.59 | extracted | met |
 | tune_code15_hot, the same at ss, wcs, 1.14 V, 85 C (GHz), ≥ 14.7 | – | 14.78 | – | extracted | met |
 | tune_step78, f8 − f7 (MHz), limit 1 to 250 | 179 | 183 | 173 | extracted | met |
-| phase_spacing, worst spacing at code 15, mean + 3σ of 30 samples (deg), limit ≤ 4 | 2.56 | – | – | extracted | met |
+| phase_spacing, worst spacing at code 15, mean + 3σ of 30 samples (deg), limit ≤ 4 | 3.25 | – | – | extracted | met |
 | phase_spacing_schematic, the same at codes 8 and 15 (deg), limit ≤ 4 | 3.14, 2.90 | – | – | schematic | met |
 | pushing at code 8 (MHz/V), limit ≤ 400 | 768 | 713 | 688 | extracted | pending |
 | pushing_vs_amp, limit ≤ 0.7 (stretch 0.5) | 1.11 | – | – | extracted | pending |
@@ -76,9 +76,9 @@ signoff/pending with their reason and attempts.
 | main_corners, good taps, limit 8 | 8 | 8 | 8 | extracted | met |
 | supply_power (mW), limit ≤ 30 | 28.34 | – | – | extracted | met |
 | powerdown_current (µA), limit ≤ 10 | – | – | 0.36 | extracted | met |
-| model_step, largest step (MHz), ≤ 250 | 218 | 229 | 203 | model | met |
-| model_monotonic, smallest step (MHz), ≥ 0 | 132 | 134 | 128 | model | met |
-| model_agreement, code 8 (%), ≤ 2 | 0.43 | 0.32 | 0.40 | model, extracted | met |
+| model_step, largest step (MHz), ≤ 250 | 217 | 228 | 201 | model | met |
+| model_monotonic, smallest step (MHz), ≥ 0 | 131 | 133 | 127 | model | met |
+| model_agreement, code 8 (%), ≤ 2 | 0.44 | 0.34 | 0.41 | model, extracted | met |
 | reverse_recovery, forward over backward after a backward preset (dB), ≥ 20 | 54.4 | 49.3 | 54.2 | extracted | met |
 | amp_gain_slow, forward pair conductance (mS), ≥ 2.2 | – | 4.28 | – | extracted | met |
 | amp_direction, G_b/G_f, ≤ 0.45 | 0.36 | 0.41 | 0.29 | extracted | met |
@@ -112,8 +112,9 @@ its own switch, and two identical buffers. The line and stub sections stay outsi
 `signoff run signoff/segment.toml` checks it with the kit's KLayout DRC deck and Magic and netgen
 LVS. The deck reports no space between two wide lines, so `make wide-space`, which CI runs,
 measures those spaces (M1.e, M1.f, Mn.e and Mn.f) on the drawn cell, and the pending row
-drc_wide_space stays open. Magic's extraction gives one device a finger; `layout/merge_fingers.py` merges parallel
-fingers into one device each and keeps every parasitic capacitor, and the sign-off simulates that
+drc_wide_space stays open. Magic's extraction gives one device a finger;
+`layout/merge_fingers.py` merges parallel fingers into one device each and keeps every
+parasitic capacitor, and the sign-off simulates that
 netlist (`extracted` in the configuration, which signoff checks against the schematic and against
 Magic's capacitance). The merge changes the devices as well as the run time: each drawn device
 becomes one device of the kit's multi-finger model, whose outer fringe capacitance is counted once
@@ -130,11 +131,11 @@ and detector are simulated from their schematics.
 
 ## Cost
 
-The clean-clone `.ci/run` of a22b8f5 took 1884 s on 8 cores and 209 core-minutes of user time
+The clean-clone `.ci/run` of bb77601 took 2172 s on 8 cores and 235 core-minutes of user time
 (`time .ci/run`), over the 160 core-minutes that a 2-core machine allows, so `ci_cpu` stands on
 the pending list. Runs of the same work have differed by a fifth in user time on this shared
-machine (196 core-minutes for 99de8c1). The rows tune_code0_cold and tune_code15_hot add two tune
-runs of about 7 core-minutes each. The phase bench's 30 samples on the extracted segment take
+machine (196 core-minutes for 99de8c1, 209 for a22b8f5). The rows tune_code0_cold and
+tune_code15_hot add two tune runs of about 7 core-minutes each. The phase bench's 30 samples on the extracted segment take
 about 62 core-minutes, and signoff/schematic.toml adds 60 phase runs on the schematic, about 52
 core-minutes (about 52 s each in a run of their own).
 
