@@ -66,34 +66,25 @@ def test_wide_plates_at_and_under_the_space(tmp_path):
     assert pair.bbox().center().x == pytest.approx(4.105)
     assert pair.bbox().center().y == pytest.approx(2.0)
 
-    clear = write(tmp_path, [("Metal5", (0, 0, 4, 4)), ("Metal5", (4.24, 0, 8.24, 4))])
-    assert wide_space.check(clear, "seg", rules()) == []
+
+# metal, width, length, space: two equal lines side by side, and the rule that they break
+PAIRS = [
+    ("Metal5", 4.0, 4.0, 0.24, []),
+    ("Metal4", 0.5, 0.9, 0.21, []),
+    ("Metal4", 0.5, 1.2, 0.21, ["M4.e"]),
+    ("Metal2", 0.38, 3.0, 0.21, []),
+    ("Metal2", 0.4, 3.0, 0.21, ["M2.e"]),
+    ("Metal1", 0.35, 3.0, 0.23, []),
+    ("Metal1", 0.35, 3.0, 0.21, ["M1.e"]),
+    ("Metal3", 0.45, 3.0, 0.23, ["M3.e"]),
+    ("Metal5", 12.0, 12.0, 0.5, ["M5.f"]),
+]
 
 
-def test_run_length_and_width_thresholds(tmp_path):
-    short = write(tmp_path, [("Metal4", (0, 0, 0.5, 0.9)), ("Metal4", (0.71, 0, 1.21, 0.9))])
-    assert wide_space.check(short, "seg", rules()) == []
-    long = write(tmp_path, [("Metal4", (0, 0, 0.5, 1.2)), ("Metal4", (0.71, 0, 1.21, 1.2))])
-    assert names(wide_space.check(long, "seg", rules())) == ["M4.e"]
-
-    narrow = write(tmp_path, [("Metal2", (0, 0, 0.38, 3)), ("Metal2", (0.59, 0, 0.97, 3))])
-    assert wide_space.check(narrow, "seg", rules()) == []
-    wide = write(tmp_path, [("Metal2", (0, 0, 0.4, 3)), ("Metal2", (0.61, 0, 1.01, 3))])
-    assert names(wide_space.check(wide, "seg", rules())) == ["M2.e"]
-
-
-def test_each_metal_keeps_its_own_values(tmp_path):
-    first = write(tmp_path, [("Metal1", (0, 0, 0.35, 3)), ("Metal1", (0.58, 0, 0.93, 3))])
-    assert wide_space.check(first, "seg", rules()) == []
-    first = write(tmp_path, [("Metal1", (0, 0, 0.35, 3)), ("Metal1", (0.56, 0, 0.91, 3))])
-    assert names(wide_space.check(first, "seg", rules())) == ["M1.e"]
-    third = write(tmp_path, [("Metal3", (0, 0, 0.45, 3)), ("Metal3", (0.68, 0, 1.13, 3))])
-    assert names(wide_space.check(third, "seg", rules())) == ["M3.e"]
-
-
-def test_very_wide_lines(tmp_path):
-    plates = write(tmp_path, [("Metal5", (0, 0, 12, 12)), ("Metal5", (12.5, 0, 24.5, 12))])
-    assert names(wide_space.check(plates, "seg", rules())) == ["M5.f"]
+@pytest.mark.parametrize("metal, width, length, space, broken", PAIRS)
+def test_thresholds_and_values_of_each_metal(tmp_path, metal, width, length, space, broken):
+    shapes = [(metal, (0, 0, width, length)), (metal, (width + space, 0, 2 * width + space, length))]
+    assert names(wide_space.check(write(tmp_path, shapes), "seg", rules())) == broken
 
 
 def test_the_main_entry_fails_on_a_space(tmp_path, capsys):
