@@ -36,10 +36,10 @@ import numpy as np
 
 from . import measure
 from .post import RING_NODES, TAPS, NotRotating, ring_state
+from .records import EXTRACTED_MARK, SIM_ERROR, rooted
 from .wave import WaveformError, load
 
 ROOT = Path(__file__).resolve().parent.parent
-EXTRACTED_MARK = "* rtwo_seg, extracted"
 STARTUP_DECK = ROOT / "benches/startup.sp"
 DRAWS = 400
 RUNS = 2
@@ -54,7 +54,6 @@ SEED_OPTION = re.compile(r"\bseed\s*=\s*\S+\s*", re.IGNORECASE)
 VBN_PRINT = re.compile(r"^v\(([\w.]*vbn)\)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 DRAWN_PRINT = re.compile(r"^@n\.[\w.]*?xbias\.(\w+)\.n(sg13_lv_[np]mos)\[delvto\]\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 MOS_LINE = re.compile(r"^(x\w+)\s+(?:\S+\s+){4}(sg13_lv_[np]mos)\b", re.IGNORECASE)
-SIM_ERROR = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
 NOT_RING = set(TAPS) | {"vdd", "vddr", "en", "ready", "vbn"}
 
 
@@ -151,10 +150,7 @@ def startup_deck(seed, header, netlist, devices, source=STARTUP_DECK):
     if not lines or lines.count(".control") != 1 or lines.count(".endc") != 1:
         raise TailError(f"{source}: no title line, or not exactly one .control block")
     body = []
-    for line in lines[1:]:
-        match = re.match(r"^\.include\s+(\S+)\s*$", line, flags=re.IGNORECASE)
-        if match and not Path(match.group(1)).is_absolute():
-            line = f".include {ROOT / match.group(1)}"
+    for line in map(rooted, lines[1:]):
         if line.strip() == ".control":
             body.append(".save v(xb.xtop.vbn)")
         if line.strip() == ".endc":

@@ -104,6 +104,14 @@ def post(kind, folder):
 
 # START-UP WITH ITS OWN NOISE SEED
 
+def rooted(line):
+    """A deck's line, with a relative .include made absolute from the project's root."""
+    match = re.match(r"^\.include\s+(\S+)\s*$", line, flags=re.IGNORECASE)
+    if match and not Path(match.group(1)).is_absolute():
+        return f".include {ROOT / match.group(1)}"
+    return line
+
+
 def seeded_deck(seed, header, netlist, source=ROOT / STARTUP_DECK):
     """The start-up deck with the corner's header, the netlist and setseed ahead of its transient.
 
@@ -114,10 +122,7 @@ def seeded_deck(seed, header, netlist, source=ROOT / STARTUP_DECK):
     if not lines or lines.count(".control") != 1:
         raise RecordError(f"{source}: no title line or not exactly one .control block")
     body = []
-    for line in lines[1:]:
-        match = re.match(r"^\.include\s+(\S+)\s*$", line, flags=re.IGNORECASE)
-        if match and not Path(match.group(1)).is_absolute():
-            line = f".include {ROOT / match.group(1)}"
+    for line in map(rooted, lines[1:]):
         body.append(line)
         if line.strip() == ".control":
             body.append(f"setseed {seed}")
