@@ -706,6 +706,44 @@ Two failures met on the way:
   The start-up run at slow is now 21 ns long and the pushing runs there 7.5 ns
   (benches/startup.sp, benches/pushing.sp); the pushing pair then settles at 5 ns.
 
+Bias spread under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+The amplifiers' current follows vbn, and vbn is the gate of the bias core's replica diode MN1.
+Over 400 draws of the bias alone with the kit's mismatch sections, vbn spread 42.3 mV rms at
+typical (biastail bench on the design of 5891274, schematic bias). At the two lowest draws, 4.1
+and 3.8 sigma low, the whole circuit on the extracted segment never raised ready in 14 ns,
+reached 0.58 Vpp at its least ring node and toggled no tap.
+
+Cause: MN1 was one 0.5 by 0.13 um finger, and the constant-gm loop moves vbn by about twice a
+threshold shift of MN1, so MN1 alone gave 32 mV rms. The core amplifier pair gave 14, MN2 12 and
+MP1 with MP2 11 (trial draws with one group of devices in mismatch at a time, not kept).
+
+Fix: the core runs at eight times the current at the same densities (MN1 eight replica
+fingers, MN2 32, MP1 and MP2 32 core fingers, RS eight in parallel), so the nominal vbn moves by
+less than 2 mV at every corner. Three attempts on the way, in trial decks (not kept):
+
+- The core alone at eight times, with its 2u/1u amplifier at 21 uA: pg carries five times the
+  gate capacitance, and the soft start had not settled after 40 ns at slow (bias bench).
+- A pair and loads four times wider with a four times larger tail from bt (pg): on a 1 us
+  supply ramp at ss the core latched with pg at 0.34 V and vbn at 0.96 V. Falling pg raises the
+  tail's current, which pulls oa and pg lower with both input devices in triode.
+- The same pair with its tail from a resistor alone: no latch, but the replica current moved
+  0.81 % over 40 mV at slow (bias bench, limit 0.4). With a fixed tail current at ss, 40 mV of
+  vddr raised pg by 43.6 mV and oa by 40.1 mV, and the core's offset moved by 1.4 mV; with the
+  tail from pg it moved by 0.07 mV (trial operating points).
+
+A fourth failure came in the whole circuit: with the start-up device MS1 at 2 um, pulling five
+times the gate capacitance of pg, the ring reached its swing about 1.8 ns later at typical and
+ready did not rise in the 14 ns start-up run (startup bench of b762e91, extracted segment). MS1
+is now 6 um; the ring still starts about 1 ns later than before, ready rises at about 13.6 ns
+at typical, and that run is 16 ns long.
+
+Kept: the four times wider pair and loads, with three quarters of the tail from four core
+fingers (MPC) and a quarter from rhigh RT. The bias bench then reads 0.06, 0.34 and 0.08 % over
+40 mV and settles in 6.8, 7.3 and 5.8 ns at tt, slow and fast, and 150 draws a corner on a 1 us
+supply ramp end at 14.3 to 14.7 mV rms with none in a wrong state (trial decks, not kept). The
+sign-off's figures are in the README and the datasheet (biastail rows).
+
 Recorded attempts on open rows
 ------------------------------
 

@@ -331,3 +331,8 @@ Findings of the review of the drawn second revision
      - blocker
      - Bit 0's capacitor 0.04 um toward the centre line, 0.25 um gap.
      - ``make wide-space``, segment drc
+   * - Bias spread under mismatch
+     - vbn 42 mV rms; the lowest of 400 draws never raised ready (biastail, 5891274).
+     - blocker
+     - Core at eight times the current, same densities; wider core amplifier, tail mostly from pg.
+     - ``biastail`` rows

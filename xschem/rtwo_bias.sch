@@ -180,12 +180,12 @@ C {lab_pin.sym} 970 1530 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 970 1500 0 0 {name=l84 lab=vss}
 T {About 46 uA at tt.} 910 1550 0 0 0.15 0.15 {}
 T {START-UP} 1500 800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 950 0 0 {name=MS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 950 0 0 {name=MS1 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 920 0 0 {name=l85 lab=pg}
 C {lab_pin.sym} 1480 950 0 0 {name=l86 lab=su}
 C {lab_pin.sym} 1520 980 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1520 950 0 0 {name=l88 lab=vss}
-T {Pulls pg low while na is low.} 1460 1000 0 0 0.15 0.15 {}
+T {Pulls pg low while na is low, wide for pg's 32-finger load.} 1460 1000 0 0 0.15 0.15 {}
 T {Off in operation, su near 5 mV.} 1460 1015 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1250 0 0 {name=MS2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1220 0 0 {name=l89 lab=su}
