@@ -5,13 +5,13 @@ RTWO start-up from power-down, with seeded noise
 .include benches/fixture.spice
 .include benches/probes.spice
 
-* Released at 0.2 ns with no preset. Each run covers the corner's ready time, about 19.0, 13.6
-* and 10.0 ns at slow, typical and fast in a run of this revision, the nanosecond after it in
+* Released at 0.2 ns with no preset. Each run covers the corner's ready time, about 17.9, 12.5
+* and 9.4 ns at slow, typical and fast in a run of this revision, the nanosecond after it in
 * which the swing is read, and a nanosecond or more. At slow the run reaches 21 ns, so a ready
 * time up to the 20 ns limit is still read. The noise current, 1.3 uA rms in 5 ps steps at
 * each amplifier node, is the thermal noise of the 1.1 mS tank loss over that bandwidth.
 xb rtwo_bench vsup={vdd} code=0 en0=0 ten=0.2n kick=0 noise=1.3u
-.csparam tstart={vdd < 1.17 ? 21e-9 : (vdd > 1.23 ? 12e-9 : 16e-9)}
+.csparam tstart={vdd < 1.17 ? 21e-9 : (vdd > 1.23 ? 12e-9 : 14e-9)}
 
 * every ring node
 .save v(xb.xtop.xring.l0p) v(xb.xtop.xring.l0n) v(xb.xtop.xring.k0p) v(xb.xtop.xring.k0n) v(xb.xtop.xring.x0.m1p) v(xb.xtop.xring.x0.m1n) v(xb.xtop.xring.x0.m2p) v(xb.xtop.xring.x0.m2n) v(xb.xtop.xring.x0.m3p) v(xb.xtop.xring.x0.m3n) v(xb.xtop.xring.x0.bp) v(xb.xtop.xring.x0.bn)

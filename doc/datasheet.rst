@@ -194,6 +194,14 @@ segment. A dash is a corner at which the row is not run.
      - 8
      - extracted
      - met
+   * - en to ready and least swing under mismatch, at the two lowest-vbn seeds of 400 bias draws
+       (at most 20 ns, at least 0.6 Vpp): fail at typical, where ready never rose in 14 ns and the
+       swing was 0.58 Vpp with no tap toggling (biastail bench on the design of 5891274)
+     - never, 0.58
+     - –
+     - –
+     - extracted
+     - missed
    * - Supply power at code 8 (at most 30 mW)
      - 28.34
      - –

@@ -712,37 +712,41 @@ The amplifiers' current follows vbn, and vbn is the gate of the bias core's repl
 Over 400 draws of the bias alone with the kit's mismatch sections, vbn spread 42.3 mV rms at
 typical (biastail bench on the design of 5891274, schematic bias). At the two lowest draws, 4.1
 and 3.8 sigma low, the whole circuit on the extracted segment never raised ready in 14 ns,
-reached 0.58 Vpp at its least ring node and toggled no tap.
+reached 0.58 Vpp at its least ring node and toggled no tap. The rows ready_time_bias_tail,
+ready_swing_bias_tail and main_bias_tail hold this at typical and slow, and stand pending.
 
-Cause: MN1 was one 0.5 by 0.13 um finger, and the constant-gm loop moves vbn by about twice a
-threshold shift of MN1, so MN1 alone gave 32 mV rms. The core amplifier pair gave 14, MN2 12 and
+Cause: MN1 is one 0.5 by 0.13 um finger, and the constant-gm loop moves vbn by about twice a
+threshold shift of MN1, so MN1 alone gives 32 mV rms. The core amplifier pair gives 14, MN2 12 and
 MP1 with MP2 11 (trial draws with one group of devices in mismatch at a time, not kept).
 
-Fix: the core runs at eight times the current at the same densities (MN1 eight replica
-fingers, MN2 32, MP1 and MP2 32 core fingers, RS eight in parallel), so the nominal vbn moves by
-less than 2 mV at every corner. Three attempts on the way, in trial decks (not kept):
+First attempt, not kept (commits b762e91 and 3bd17bf): the core at eight times the current at
+the same densities (MN1 eight replica fingers, MN2 32, MP1 and MP2 32 core fingers, RS eight in
+parallel), a core amplifier pair and loads four times wider, its tail three quarters from four
+core fingers and a quarter from an rhigh, and a 6 um start-up pull-down.
+
+- The bias alone: vbn 14.6 mV rms at typical and 14.8 at slow over 400 draws, nominal vbn within
+  2 mV of before, and every bias row met (0.06, 0.34 and 0.08 % over 40 mV).
+- The two lowest draws, 2.5 sigma low: ready at 13.6 and 14.1 ns at typical with 0.83 Vpp and
+  eight taps; at slow at 19.75 ns and not within the 21 ns run, the ring reaching its swing near
+  15.5 ns and the detector's 4 to 5 ns delay following.
+- Supply power 29.15 mW at typical; ready at 13.6, 19.0 and 10.0 ns at tt, slow and fast.
+- It did not land: the tune, pushing and model benches at slow still drifted by 2 to 9 MHz in
+  their last two windows, so those rows gave no value, and one phase sample at typical did not
+  finish in 30 minutes (clean-clone CI run of 3bd17bf).
+
+Failures met within that attempt (trial decks and the bias bench, not kept):
 
 - The core alone at eight times, with its 2u/1u amplifier at 21 uA: pg carries five times the
-  gate capacitance, and the soft start had not settled after 40 ns at slow (bias bench).
+  gate capacitance, and the soft start had not settled after 40 ns at slow.
 - A pair and loads four times wider with a four times larger tail from bt (pg): on a 1 us
   supply ramp at ss the core latched with pg at 0.34 V and vbn at 0.96 V. Falling pg raises the
   tail's current, which pulls oa and pg lower with both input devices in triode.
 - The same pair with its tail from a resistor alone: no latch, but the replica current moved
-  0.81 % over 40 mV at slow (bias bench, limit 0.4). With a fixed tail current at ss, 40 mV of
-  vddr raised pg by 43.6 mV and oa by 40.1 mV, and the core's offset moved by 1.4 mV; with the
-  tail from pg it moved by 0.07 mV (trial operating points).
-
-A fourth failure came in the whole circuit: with the start-up device MS1 at 2 um, pulling five
-times the gate capacitance of pg, the ring reached its swing about 1.8 ns later at typical and
-ready did not rise in the 14 ns start-up run (startup bench of b762e91, extracted segment). MS1
-is now 6 um; the ring still starts about 1 ns later than before, ready rises at about 13.6 ns
-at typical, and that run is 16 ns long.
-
-Kept: the four times wider pair and loads, with three quarters of the tail from four core
-fingers (MPC) and a quarter from rhigh RT. The bias bench then reads 0.06, 0.34 and 0.08 % over
-40 mV and settles in 6.8, 7.3 and 5.8 ns at tt, slow and fast, and 150 draws a corner on a 1 us
-supply ramp end at 14.3 to 14.7 mV rms with none in a wrong state (trial decks, not kept). The
-sign-off's figures are in the README and the datasheet (biastail rows).
+  0.81 % over 40 mV at slow (limit 0.4). With a fixed tail current at ss, 40 mV of vddr raised
+  pg by 43.6 mV and oa by 40.1 mV, and the core's offset moved by 1.4 mV; with the tail from pg
+  it moved by 0.07 mV.
+- With the start-up pull-down MS1 at 2 um against the larger pg, the ring reached its swing
+  about 1.8 ns later at typical and ready did not rise in the 14 ns start-up run.
 
 Recorded attempts on open rows
 ------------------------------

@@ -334,5 +334,5 @@ Findings of the review of the drawn second revision
    * - Bias spread under mismatch
      - vbn 42 mV rms; the lowest of 400 draws never raised ready (biastail, 5891274).
      - blocker
-     - Core at eight times the current, same densities; wider core amplifier, tail mostly from pg.
-     - ``biastail`` rows
+     - Open: an eight-times core cut it to 14.6 mV but slowed settling at slow (design notes).
+     - ``biastail`` rows, pending

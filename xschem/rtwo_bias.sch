@@ -9,103 +9,84 @@ C {opin.sym} -500 -160 0 0 {name=p2 lab=vbn}
 C {iopin.sym} -500 -120 0 0 {name=p3 lab=vss}
 C {opin.sym} -500 -80 0 0 {name=p4 lab=vplate}
 T {CONSTANT-GM CORE} 0 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.25u w=40u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.25u w=5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vddr}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=na}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vddr}
-T {264 uA into the twin, 32 core fingers of 8.25 uA.} -40 50 0 0 0.15 0.15 {}
-T {MP1, MP2 and MP3 all see vddr minus a replica Vgs,} -40 65 0 0 0.15 0.15 {}
-T {so their length modulation cancels and L stays short.} -40 80 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP2 l=0.25u w=40u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {33 uA into the twin. MP1, MP2 and MP3 all see} -40 50 0 0 0.15 0.15 {}
+T {vddr minus a replica Vgs, so their length} -40 65 0 0 0.15 0.15 {}
+T {modulation cancels and L can stay short.} -40 80 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP2 l=0.25u w=5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=vddr}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=pg}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=nb}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vddr}
-T {Matched to MP1, 32 fingers each.} 360 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN1 l=0.13u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Matched to MP1, four fingers each.} 360 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l9 lab=na}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=na}
 C {lab_pin.sym} 20 330 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l12 lab=vss}
-T {Eight replica fingers at 33 uA each. Its gate na is} -40 350 0 0 0.15 0.15 {}
-T {what vbn is regulated to. One finger's mismatch moved vbn 32 mV rms.} -40 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MN2 l=0.13u w=16u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Twin of the replica finger. Its gate na} -40 350 0 0 0.15 0.15 {}
+T {is what vbn is regulated to.} -40 365 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MN2 l=0.13u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l13 lab=nb}
 C {lab_pin.sym} 380 300 0 0 {name=l14 lab=nb}
 C {lab_pin.sym} 420 330 0 0 {name=l15 lab=ns}
 C {lab_pin.sym} 420 300 0 0 {name=l16 lab=vss}
-T {32 replica fingers, K = 4.} 360 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 420 500 0 0 {name=RS w=0.5u l=8.4u model=rppd body=vss spiceprefix=X b=0 m=8}
+T {Four replica fingers, K = 4.} 360 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 420 500 0 0 {name=RS w=0.5u l=8.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 470 0 0 {name=l17 lab=ns}
 C {lab_pin.sym} 420 530 0 0 {name=l18 lab=vss}
-T {Eight 4.5 kOhm rppd in parallel set 264 uA at tt. Its TC is near zero,} 380 550 0 0 0.15 0.15 {}
+T {About 4.5 kOhm of rppd sets 33 uA at tt. Its TC is near zero,} 380 550 0 0 0.15 0.15 {}
 T {so the current rises with temperature as mobility falls and holds the gain at 85 C.} 380 565 0 0 0.15 0.15 {}
 T {CORE AMPLIFIER} 800 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MA1 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MA1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l19 lab=oa}
 C {lab_pin.sym} 780 300 0 0 {name=l20 lab=nb}
 C {lab_pin.sym} 820 330 0 0 {name=l21 lab=ta}
 C {lab_pin.sym} 820 300 0 0 {name=l22 lab=vss}
 T {Holds nb equal to na, so MP1 and MP2 have} 760 350 0 0 0.15 0.15 {}
 T {equal drains at every supply.} 760 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=MB1 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=MB1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 270 0 0 {name=l23 lab=pg}
 C {lab_pin.sym} 1080 300 0 0 {name=l24 lab=na}
 C {lab_pin.sym} 1120 330 0 0 {name=l25 lab=ta}
 C {lab_pin.sym} 1120 300 0 0 {name=l26 lab=vss}
-T {Four times the current of a 2u/1u pair at its density:} 1060 350 0 0 0.15 0.15 {}
-T {gm for the 32-finger pg, and a quarter of its offset.} 1060 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=ML1 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Small pair keeps na and nb fast.} 1060 350 0 0 0.15 0.15 {}
+T {Wider pairs made the core ring.} 1060 365 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=ML1 l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l27 lab=vddr}
 C {lab_pin.sym} 780 0 0 0 {name=l28 lab=oa}
 C {lab_pin.sym} 820 30 0 0 {name=l29 lab=oa}
 C {lab_pin.sym} 820 0 0 0 {name=l30 lab=vddr}
 T {Load density close to MP1 keeps oa near pg.} 760 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=ML2 l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=ML2 l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 0 {name=l31 lab=vddr}
 C {lab_pin.sym} 1080 0 0 0 {name=l32 lab=oa}
 C {lab_pin.sym} 1120 30 0 0 {name=l33 lab=pg}
 C {lab_pin.sym} 1120 0 0 0 {name=l34 lab=vddr}
 T {Matched to ML1.} 1060 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 550 0 0 {name=MT1 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 550 0 0 {name=MT1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 970 520 0 0 {name=l35 lab=ta}
-C {lab_pin.sym} 930 550 0 0 {name=l36 lab=btc}
+C {lab_pin.sym} 930 550 0 0 {name=l36 lab=bt}
 C {lab_pin.sym} 970 580 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 970 550 0 0 {name=l38 lab=vss}
-T {About 86 uA at tt. Three quarters come from pg, a quarter} 910 600 0 0 0.15 0.15 {}
-T {from RT: all from pg, it grew as pg fell and latched the core.} 910 615 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MBT l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 570 0 0 {name=l109 lab=btc}
-C {lab_pin.sym} 1480 600 0 0 {name=l110 lab=btc}
-C {lab_pin.sym} 1520 630 0 0 {name=l111 lab=vss}
-C {lab_pin.sym} 1520 600 0 0 {name=l112 lab=vss}
-T {Core amplifier's tail diode, half of MT1.} 1460 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1800 600 0 0 {name=RT w=0.5u l=24u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 570 0 0 {name=l113 lab=vddr}
-C {lab_pin.sym} 1800 630 0 0 {name=l114 lab=btc}
-T {About 10 uA at tt, a quarter of the tail} 1760 650 0 0 0.15 0.15 {}
-T {that does not grow as pg falls.} 1760 665 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 600 0 0 {name=MPC l=0.25u w=5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 570 0 0 {name=l115 lab=vddr}
-C {lab_pin.sym} 2080 600 0 0 {name=l116 lab=pg}
-C {lab_pin.sym} 2120 630 0 0 {name=l117 lab=btc}
-C {lab_pin.sym} 2120 600 0 0 {name=l118 lab=vddr}
-T {Four core fingers, 33 uA: the tail follows} 2060 650 0 0 0.15 0.15 {}
-T {the reference, so oa tracks pg with vddr.} 2060 665 0 0 0.15 0.15 {}
+T {About 21 uA at tt.} 910 600 0 0 0.15 0.15 {}
 T {TAIL BIAS} 1500 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPB l=0.25u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l39 lab=vddr}
 C {lab_pin.sym} 1480 0 0 0 {name=l40 lab=pg}
 C {lab_pin.sym} 1520 30 0 0 {name=l41 lab=bt}
 C {lab_pin.sym} 1520 0 0 0 {name=l42 lab=vddr}
-T {One core finger, 8 uA, for the regulator's tail,} 1460 50 0 0 0.15 0.15 {}
-T {which follows the reference as MK and MP3 do,} 1460 65 0 0 0.15 0.15 {}
-T {so MH's balance holds over corners and supply.} 1460 80 0 0 0.15 0.15 {}
+T {One core finger, 8 uA. Tails follow the} 1460 50 0 0 0.15 0.15 {}
+T {reference, not vddr, so the amplifier} 1460 65 0 0 0.15 0.15 {}
+T {offsets do not move with the supply.} 1460 80 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 1800 0 0 0 {name=RB w=0.5u l=100u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l43 lab=vddr}
 C {lab_pin.sym} 1800 30 0 0 {name=l44 lab=bt}
-T {About 2.5 uA, keeps that tail alive} 1760 50 0 0 0.15 0.15 {}
+T {About 2.5 uA, keeps the tails alive} 1760 50 0 0 0.15 0.15 {}
 T {while the core is still off.} 1760 65 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MBD l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l45 lab=bt}
@@ -180,12 +161,12 @@ C {lab_pin.sym} 970 1530 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 970 1500 0 0 {name=l84 lab=vss}
 T {About 46 uA at tt.} 910 1550 0 0 0.15 0.15 {}
 T {START-UP} 1500 800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 950 0 0 {name=MS1 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 950 0 0 {name=MS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 920 0 0 {name=l85 lab=pg}
 C {lab_pin.sym} 1480 950 0 0 {name=l86 lab=su}
 C {lab_pin.sym} 1520 980 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1520 950 0 0 {name=l88 lab=vss}
-T {Pulls pg low while na is low, wide for pg's 32-finger load.} 1460 1000 0 0 0.15 0.15 {}
+T {Pulls pg low while na is low.} 1460 1000 0 0 0.15 0.15 {}
 T {Off in operation, su near 5 mV.} 1460 1015 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1250 0 0 {name=MS2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1220 0 0 {name=l89 lab=su}

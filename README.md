@@ -91,6 +91,9 @@ signoff/pending with their reason and attempts.
 | detect_trip, swing at which ready rose on the detect bench's 21 mV/ns ramp (V), ≥ 0.65; a steady smaller swing also raises ready, later | 0.682 | 0.662 | 0.735 | schematic | met |
 | detect_trip_mismatch, 30 samples (V), ≥ 0.65 | 0.622 to 0.776 | – | – | schematic | pending |
 | detect_trip_fraction, ≤ 0.85 | 1.00 | 1.00 | 1.00 | extracted | pending |
+| ready_time_bias_tail, en to ready at the two lowest-vbn seeds of 400 bias mismatch draws (ns), ≤ 20 | never in 14 ns | – | – | extracted, biastail on 5891274 | pending |
+| ready_swing_bias_tail, least node swing there (V), ≥ 0.6 | 0.58 | – | – | extracted, biastail on 5891274 | pending |
+| main_bias_tail, good taps there, limit 8 | 0 | – | – | extracted, biastail on 5891274 | pending |
 
 The supply power of each part on the extracted segment at typical is in doc/records.rst
 (`make power-split`). The amplifier rows are read from the amp bench, whose segment is the
@@ -100,7 +103,9 @@ on the extracted segment at the corner being judged, and compares its code 8 wit
 transistor run of code 8. At ss and 85 C, outside the sign-off corners, the ring grows at
 2.12 Np/ns (amp_growth_slow_hot) but settles at only 0.50 Vpp at code 0 and ready does not rise
 within the 21 ns of the run (one start-up run of the design of 4be8a1b on the extracted segment,
-`signoff sim signoff/rtwo.toml startup --corner slow --at temp=85`).
+`signoff sim signoff/rtwo.toml startup --corner slow --at temp=85`). Under mismatch the bias's vbn spreads
+42 mV rms at typical, and at the lowest draws of 400 the ring settles at 0.58 Vpp and ready never
+rises (biastail rows, run of the design of 5891274 at typical; doc/design_notes.rst).
 
 ## Layout
 
@@ -168,7 +173,9 @@ The design runs' and records' results are kept in doc/records.rst with the comma
 them. doc/datasheet.rst is the datasheet.
 
 `signoff run signoff/rtwo.toml` runs every bench at the typical, slow and fast corners, and the
-phase and trip benches over 30 mismatch samples. `signoff run signoff/segment.toml` checks the
+phase and trip benches over 30 mismatch samples. Its biastail bench (`rtwo/biastail.py`) draws
+the header and bias alone over 400 fixed mismatch seeds at typical and slow, and runs the whole
+circuit's start-up in mismatch at the two seeds of lowest vbn. `signoff run signoff/segment.toml` checks the
 drawn segment. `signoff run signoff/schematic.toml` holds the phase spacing on the schematic at
 typical, where the specification sets it, at codes 8 and 15 over 30 mismatch samples each.
 `.ci/run` installs what it uses, builds from source, runs the wide-line space check, the tests
